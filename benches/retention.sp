@@ -1,0 +1,128 @@
+retention: stored 1 and stored 0 decaying next to a precharged bit-line
+
+* We write a 1 and a 0 through the access device at {vpp}, close the word line to VSS and hold
+* both bit-lines at VHALF, which is the worst case for either value. retention_ms is the time
+* until the charge-shared signal |Vsn - VHALF| * Cs / (Cs + Cbl) falls to 100 mV, the lesser of
+* the two cells. Cs is measured on a third cell, Cbl is the estimated 35 fF of a bit-line.
+* It does not read the cell, so it says nothing about the calibrated sense code, the latch
+* offset, coupling from neighbours or word-line disturb from other rows. The MIM dielectric
+* has no leakage in the kit's model, so only the access device and its junction leak here.
+* If a node has not crossed by the end of the hold, its last decay rate is extrapolated.
+* That is conservative, because every leak path slows as the node approaches VHALF. A level
+* that does not move toward its limit over the last 30 ms is given 1 s.
+.include spice/dram_cell.spice
+
+.param cbl=35f
+.csparam cbl={cbl}
+
+* supplies
+vhalfsrc halfsrc 0 {vdd/2}
+rhalf halfsrc vhalf 1k
+
+* word line from its driver, open from 2 ns to 22 ns
+vwl wlsrc 0 pwl(0 0 2n 0 2.3n {vpp} 22n {vpp} 22.3n 0)
+rwl wlsrc wl 100
+
+* write drivers, then VHALF once the word line is closed
+vbl1 bl1src 0 pwl(0 {vdd} 25n {vdd} 25.3n {vdd/2})
+rbl1 bl1src bl1 1k
+cbl1 bl1 0 {cbl}
+vbl0 bl0src 0 pwl(0 0 25n 0 25.3n {vdd/2})
+rbl0 bl0src bl0 1k
+cbl0 bl0 0 {cbl}
+
+xone bl1 wl sn1 0 dram_cell
+xzero bl0 wl sn0 0 dram_cell
+
+* Cs of a closed cell: 10 fC into its storage node through an ammeter
+xprobe 0 0 snp 0 dram_cell
+iprobe 0 snpi pwl(0 0 5n 0 5.1n 10u 6.1n 10u 6.2n 0)
+vprobe snpi snp 0
+
+* The default gmin of 1 pS across every junction would leak picoamperes, far more than the
+* cell itself at 1.8 V, so it is lowered with the tolerances that bound the stored charge.
+.options gmin=1e-18 abstol=1e-18 chgtol=1e-22 method=gear
+.save v(sn1) v(sn0) v(snp) v(vhalf) i(vprobe)
+
+.control
+set num_threads=1
+let failed = 0
+tran 1n 301m 0 100u
+
+let vbefore = -9
+let vafter = -1
+let charge = -1
+let vh = -1
+let v1written = -1
+let v0written = 9
+meas tran vbefore find v(snp) at=4n > /dev/null
+meas tran vafter find v(snp) at=8n > /dev/null
+meas tran charge integ i(vprobe) from=4n to=8n > /dev/null
+meas tran vh find v(vhalf) at=1m > /dev/null
+meas tran v1written find v(sn1) at=30n > /dev/null
+meas tran v0written find v(sn0) at=30n > /dev/null
+if vbefore lt -1 or vafter le vbefore or charge le 0 or vh le 0 or v1written lt 0 or v0written gt 1
+  echo "error: a set-up measure failed"
+  quit 1
+end
+let cs = charge/(vafter - vbefore)
+let swing = 0.1*(cs + cbl)/cs
+let limit1 = vh + swing
+let limit0 = vh - swing
+if v1written le limit1 or v0written ge limit0
+  echo "error: a written level already gives less than 100 mV of signal"
+  quit 1
+end
+
+* time to the limit, or the final rate extrapolated
+let tend = 300m
+let tlast = 270m
+let a1 = -1
+let b1 = -1
+let a0 = 9
+let b0 = 9
+meas tran a1 find v(sn1) at=$&tlast > /dev/null
+meas tran b1 find v(sn1) at=$&tend > /dev/null
+meas tran a0 find v(sn0) at=$&tlast > /dev/null
+meas tran b0 find v(sn0) at=$&tend > /dev/null
+if a1 lt 0 or b1 lt 0 or a0 gt 5 or b0 gt 5
+  echo "error: the stored levels could not be read at the end of the hold"
+  quit 1
+end
+
+let t1 = -1
+if b1 le limit1
+  meas tran t1 when v(sn1)=$&limit1 fall=1 from=30n > /dev/null
+else
+  let t1 = 1
+  if b1 lt a1
+    let t1 = tend + (b1 - limit1)*(tend - tlast)/(a1 - b1)
+  end
+end
+let t0 = -1
+if b0 ge limit0
+  meas tran t0 when v(sn0)=$&limit0 rise=1 from=30n > /dev/null
+else
+  let t0 = 1
+  if b0 gt a0
+    let t0 = tend + (limit0 - b0)*(tend - tlast)/(b0 - a0)
+  end
+end
+if t1 le 0 or t0 le 0
+  echo "error: a decay time could not be found"
+  quit 1
+end
+let hold_written = 25.3n
+let retention = t1 - hold_written
+if t0 - hold_written lt retention
+  let retention = t0 - hold_written
+end
+let retention_ms = retention*1e3
+if retention le 0
+  echo "error: no retention time was found"
+  quit 1
+end
+echo "retention_ms = $&retention_ms"
+.endc
+
+.end

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each finding below was worked
+through as a concrete failing case, and the plan was changed. The last column
+names the test or run that covers the finding and whether it has run yet. A
+corner run named here runs in CI through ``signoff run``; where this table says
+"not run yet", no result of it exists so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At ss_1v62_0C the logic launched core_addr, core_we and core_din at the
+       rising edge. The previous row's word line started to rise for 0.8 ns and,
+       at code 0, sae fired before the new din reached the write driver.
+     - Blocks the main function
+     - The core registers en, we, addr and din in kit flip-flops at the rising
+       edge and raises wl_en only after the registered decode has settled. The
+       calibration logic launches the core's inputs at the falling edge. The
+       write driver is sized to flip a resolved latch.
+     - read_fast writes and reads back adjacent rows back to back (rows 6 to 9)
+       at every corner (function_typical and function_corners). The column bench
+       fires sae before the write driver (row column_write_over_latch). The
+       control bench prints the decode margin (row control_decode_settled).
+   * - DR-2
+     - The fast step was 0.113 ns, so one guard step lifted a first pass at
+       20 to 30 mV only to 90 to 97 mV at ss.
+     - Blocks bl_diff_fast
+     - The fast step is 0.2 ns at tt and at least 0.16 ns at ss.
+     - bl_diff_fast and bl_diff_slow at every corner. The delay_line bench's
+       least fast step (row delay_fast_step) at tt, ss and sf.
+   * - DR-3
+     - The old verify order held bits 0, 3 and 6 from one read to the next, so
+       the access figure either waited for a read that never changed them or
+       timed the worst word on two bits.
+     - Risks the access rows
+     - Every row is read right after a row that holds its complement word
+       (20 reads), and each bit is timed only on reads where it changes.
+     - access_fast and access_slow. Unit tests of the access measurement with a
+       held bit, and of the verify order.
+   * - DR-4
+     - dout came from a d_cosim output bridge, an ideal source, so the access
+       figure ended on something that is not the circuit.
+     - Risks the access rows
+     - dout comes from the output latches through kit buffers. The logic only
+       muxes the core's inputs and reads q.
+     - access_fast and access_slow, and a unit test that no bridge in the
+       generated read deck drives a dout node.
+   * - DR-5
+     - A stored 1 read with −120 mV at sae printed bl_diff = 120 mV.
+     - Minor
+     - bl_diff_mv is (bl − blb) signed by the expected data, least over pairs
+       and reads.
+     - Unit test of the measurement with a wrong-sign case.
+   * - DR-6
+     - A part calibrated at 85 C and cooled to 0 C loses about 0.18 ns against
+       its word-line path at ss, so sae fires before the point where its code
+       first passed.
+     - Risks reads in use
+     - The delay line tracks the word-line path over temperature and the step
+       covers the rest. The datasheet says when to recalibrate.
+     - A drift bench at 0 C and 85 C that prints the drift in steps. Not built
+       yet, so it is listed in signoff/pending.
+   * - DR-7
+     - One read run was 20 to 28 minutes, and the whole of CI about 400 CPU
+       minutes.
+     - Blocks CI
+     - The settle wait comes from the delay line's start-up (8 cycles), the read
+       benches take minutes = 45, and the first read run is timed.
+     - The timed first read_fast run at tt, recorded in the README with its
+       transistor count and time points.
+   * - DR-8
+     - The fast range ended at 2.0 ns while the sense point at ss with Cc and Cd
+       at 1.5 times lay beyond it, so the search ran to code 15 and set
+       cal_fail.
+     - Risks reads_coupled and bl_diff_fast
+     - The fast range spans about 0.5 to 3.5 ns at tt and slows at the slow
+       corner like the word-line path.
+     - The delay_line bench (row delay_fast_reach) and reads_coupled at
+       ss_1v62_0C. The reads_coupled run has not run yet in a session; CI runs
+       it.
+   * - DR-9
+     - In a noiseless nominal bench code 0 passed with sae firing before the
+       word line conducted, because a balanced latch waited at its trip point.
+     - Risks the bl_diff rows
+     - Code 0 lies after the word line has opened a stored-1 cell at every
+       corner. failed_codes is printed and the signed bl_diff row fails such a
+       pass. A fixed offset in the corner benches was not adopted, because it
+       would simulate a circuit other than the design.
+     - bl_diff_fast and bl_diff_slow, failed_codes in every read run, and
+       reads_mismatch.
+   * - DR-10
+     - At ss the latch senses through its nfets alone and the cell's line
+       carried 25 fF more than its partner, so it leaned about 40 mV toward
+       reading a 1.
+     - Blocks bl_diff_fast
+     - A reference cell of Cs on the other line, reset to VHALF during
+       precharge and opened by a dummy word line with every read.
+     - The column bench's lean with no signal (row column_lean), and the
+       bl_diff rows for a stored 1 at ss_1v62_0C and fs_1v98_0C.
+   * - DR-11
+     - With VPP at 3.3 V a slow access device stops the cell near 1.7 V at
+       fs_1v98_0C, so the stored-1 signal falls to about 0.30 V.
+     - Minor
+     - The signal is budgeted for each stored value and the stored 1 is held
+       at fs_1v98_0C.
+     - bl_diff_fast at fs_1v98_0C, and the retention deck, which starts from the
+       level the cell really stores.
+   * - DR-12
+     - The access table put sae at 2.9 ns after wl_en at ss, beyond the fast
+       range, and the slow search passed at code 0 or 1 everywhere.
+     - Minor
+     - Access is wl_en plus the delay at the calibrated code, plus regeneration
+       and output. Both ranges start near 0.5 ns and the slow step is 0.6 ns.
+     - The delay_line bench, and failed_codes in read_slow.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases.
+Nothing was simulated for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - Trimmed at VDD 1.98 V and VPP 3.6 V, then run at 1.62 V and 3.3 V, the
+       VDD-driven level shifter slows by about 0.4 ns while the delay line
+       slows by about 0.2 ns, which uses up the guard step before any
+       temperature drift.
+     - Risks reads in use
+     - The drift bench moves VDD and VPP over their ranges after trimming,
+       together with temperature, and the guard step is sized for the sum.
+     - The drift bench. Not built yet, listed in signoff/pending.
+   * - SR-2
+     - Retention was measured as the time until the fully shared signal falls
+       to 100 mV, while calibration may leave only a part of that signal at the
+       calibrated sense time.
+     - Risks the retention row
+     - retention_ms becomes the longest hold after which aged cells with fresh
+       neighbours still read correctly at the calibrated code, in both modes,
+       with an offset allowance.
+     - Still open. The retention deck measures the decay of the real stored
+       levels only, and the case is listed in signoff/pending.
+   * - SR-3
+     - Full-array reads take Cc and Cd from the extracted core3 but keep the
+       estimated bit-line capacitance, so a drawn pair with 50 fF instead of
+       35 fF would lose about 20% of its signal unseen.
+     - Risks the bl_diff and access rows
+     - Every full-array read takes the middle pair's extracted bl and blb
+       ground capacitance and wire resistance from the same core3 netlist.
+     - Not built yet (core3 is not drawn). Listed in signoff/pending.

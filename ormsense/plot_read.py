@@ -1,0 +1,59 @@
+"""Plot of one read run: the calibration overview and two verify reads up close."""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from . import measure, rawfile  # noqa: E402
+
+
+def plot(run_folder, output):
+    waves = rawfile.read_raw(os.path.join(run_folder, "read.raw"))
+    t = waves["time"]
+    get = lambda name: rawfile.vector(waves, name)
+    vdd = float(max(get("vdd")))
+    ready = measure.crossings(t, get("ready"), vdd / 2, rising=True)
+    if ready.size == 0:
+        raise SystemExit("ready never rose in this run")
+    edges = measure.crossings(t, get("clk"), vdd / 2, rising=True, start=ready[0])
+    if edges.size < 4:
+        raise SystemExit("too few accesses after ready")
+    start, stop = edges[1] - 1e-9, edges[3]
+    close = (t >= start) & (t <= stop)
+    ns = t * 1e9
+
+    figure, axes = plt.subplots(3, 1, figsize=(9, 8), sharex=False)
+    trim = sum(((get(f"c_t{bit}") > vdd / 2) * (1 << bit)) for bit in range(4))
+    axes[0].plot(ns, trim, label="trim code")
+    axes[0].plot(ns, get("ready") / vdd * 15, label="ready")
+    axes[0].set_ylabel("code")
+    axes[0].set_title("Calibration search and the reads after it")
+    axes[0].legend(loc="upper left")
+
+    axes[1].plot(ns[close], get("clk")[close], label="clk")
+    axes[1].plot(ns[close], get("xmac.wl15")[close], label="wl15")
+    axes[1].plot(ns[close], get("xmac.wl0")[close], label="wl0")
+    axes[1].plot(ns[close], get("xmac.sae_p0")[close], label="sae")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="upper right", fontsize=8)
+
+    for bit in (0, 1):
+        axes[2].plot(ns[close], get(f"xmac.bl{bit}")[close], label=f"bl{bit}")
+        axes[2].plot(ns[close], get(f"xmac.blb{bit}")[close], "--", label=f"blb{bit}")
+    axes[2].plot(ns[close], get("dout0")[close], label="dout0")
+    axes[2].set_xlabel("time (ns)")
+    axes[2].set_ylabel("V")
+    axes[2].legend(loc="upper right", fontsize=8)
+
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: python3 -m ormsense.plot_read RUN_FOLDER OUTPUT.png")
+    plot(sys.argv[1], sys.argv[2])

@@ -1,0 +1,117 @@
+# ormsense datasheet
+
+ormsense is a 16-word by 8-bit 1T1C DRAM macro on sky130A. A row is one word and
+every access reads or writes a whole row. The read is destructive and the sense
+amplifiers restore the row before its word line closes. Sense enable is timed by
+a trimmed delay line whose code is found at start-up by the calibration logic.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | Core supply, 1.62 to 1.98 V |
+| VPP | supply | Word-line high level, 3.3 to 3.6 V |
+| VHALF | supply | Precharge level, VDD/2 through about 1 kOhm |
+| clk | in | Access clock. The high phase accesses, the low phase precharges. 50 MHz in fast mode, 25 MHz in slow mode |
+| rst_n | in | Asynchronous reset, active low. Calibration starts after release |
+| mode | in | 1 selects fast mode, 0 slow. Synchronised; a change reruns the calibration |
+| start_code[3:0] | in | First trim code of the search, taken at reset release |
+| en, we | in | Access enable and write enable, registered at the rising clock edge |
+| addr[3:0], din[7:0] | in | Row address and write data, registered at the rising clock edge |
+| dout[7:0] | out | Read data, held from the read access time until the next read |
+| ready | out | Calibration done, user port live |
+| cal_code[3:0], cal_fail | out | Chosen trim code, and a flag that no usable code was found |
+
+The user port is live only while `ready` is high. Before that the calibration
+logic owns the core's inputs.
+
+## Access cycle
+
+A read starts when `clk` rises with `en` high and `we` low. The core registers
+`en`, `we`, `addr` and `din`, ends the precharge, and raises the word-line enable
+once the registered row decode has settled. The selected word line and a dummy
+word line rise to VPP. The dummy word line opens a reference cell on the other
+line of the pair, whose storage node was reset to VHALF during precharge, so both
+lines carry the same load and see the same word-line coupling. The delay line
+starts with the word-line enable. When it times out, `sae` rises and `sae_b`
+falls together, the latch resolves and restores the row, and about 0.5 ns later
+the output latch opens and passes the data to `dout`. When `clk` falls the word
+line closes first, then the latch is released and the pair is equalized to
+VHALF.
+
+A write is the same cycle with the write driver on from the registered `din`, so
+the bit-lines are at the rails before the word line opens. The write driver is
+strong enough to flip a latch that has already resolved, so a write lands even at
+a trim code where sae fires early.
+
+Inputs should be stable around the rising edge of `clk`. The calibration logic
+launches its own accesses at the falling edge, half a cycle ahead.
+
+## Calibration
+
+After reset release the logic waits 8 cycles for the delay-line bias (it settles
+within 15 ns at every corner run), then writes the pattern set. Row r holds word
+k = r >> 1, and bit i of word k is bit (i mod 3) of k, so each word sits on an
+even and an odd row and words k and 7 − k are complements:
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| word | 0x00 | 0x49 | 0x92 | 0xDB | 0x24 | 0x6D | 0xB6 | 0xFF |
+
+Starting at `start_code`, it reads rows 0 to 15 and compares each with its word.
+At the first wrong word it rewrites that row alone (the failed read wrote the
+wrong data back), steps the code up and starts the pass again. The first code
+that passes a whole pass, plus one guard step, becomes `cal_code`, and `ready`
+rises. If code 15 fails, or is the first to pass, the logic stays at code 15 with
+`cal_fail` and `ready` both set, so the part can still be used at its slowest
+sense timing.
+
+A change of `mode` while `ready` is high reruns the whole calibration. This
+overwrites the whole array with the pattern set, so user data is lost. Refresh is
+the user's job: every row must be read within the retention time.
+
+The trim is set at one temperature and supply, and the part is used over others.
+One guard step covers the drift of the delay line against the word-line path.
+The drift bench that shows this over 0 to 85 C and over the supply ranges is not
+built yet, so the safe use today is to recalibrate (toggle `mode` twice, or
+reset) after the temperature or supplies move far from those at calibration.
+
+## Delay line
+
+| Range, tt_1v80_27C | Code 0 | Least step | Code 15 |
+|---|---|---|---|
+| Fast | 0.62 ns | 0.187 ns | 3.90 ns |
+| Slow | 0.63 ns | 0.568 ns | 10.05 ns |
+
+Figures from the delay_line bench at tt_1v80_27C (schematic). The delay is
+monotonic in code in both ranges at tt, ss, ff and sf, and the block draws 20 to
+37 uA static current at those corners.
+
+## Figures
+
+| Figure | Value | Run |
+|---|---|---|
+| Read access, fast mode | 2.96 ns | read_fast, tt_1v80_27C, schematic |
+| Least bit-line differential at sae | 326 mV | read_fast, tt_1v80_27C, schematic |
+| Power, fast mode, a read every 20 ns | 0.388 mW | read_fast, tt_1v80_27C, schematic |
+| Calibrated code, fast mode | 1 | read_fast, tt_1v80_27C, schematic |
+| Latch offset sigma | 7.7 mV | latch_offset, 30 samples at tt_1v80_27C, schematic |
+| Retention at 85 C (decay of the stored level only) | 199 ms | retention, tt_1v80_27C, schematic |
+
+The power figure excludes the calibration logic, which is digital in the
+transistor benches. Its power will come from the flow's report once the flow is
+built.
+
+Noise is not simulated: ngspice's devices are silent in transient. The estimate
+is kT/C on a 30 fF bit-line, 0.4 mV rms, against a least differential of 100 mV.
+The latch's own input noise from .noise has not been run yet.
+
+## Known limits
+
+- At tt_1v80_27C code 0 of the fast range already reads every pattern, so the
+  search ends at code 1 and trims nothing there. The charge sharing is faster
+  than planned (the word line rises and the cell shares its charge within about
+  0.6 ns of the word-line enable), so the sense point lies before code 0.
+- The latch takes 1.33 ns from sae to 90% swing at ss_1v62_0C with about 100 mV
+  of input, against 0.9 ns in the access budget.
+- Cs/(Cs + Cbl) is 0.396 at ff_1v98_0C (cap low), just under the 0.4 target.
