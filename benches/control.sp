@@ -112,7 +112,8 @@ xbd0 id0 VSS VSS VDD VDD d0 sky130_fd_sc_hd__buf_2
 * delay-line stand-in, about 1.5 ns
 xdl1 wl_en VSS VSS VDD VDD dl1 sky130_fd_sc_hd__dlygate4sd3_1
 xdl2 dl1 VSS VSS VDD VDD dl2 sky130_fd_sc_hd__dlygate4sd3_1
-xdl3 dl2 VSS VSS VDD VDD dl_out sky130_fd_sc_hd__buf_1
+xdl3 dl2 VSS VSS VDD VDD dl3 sky130_fd_sc_hd__dlygate4sd3_1
+xdl4 dl3 VSS VSS VDD VDD dl_out sky130_fd_sc_hd__buf_1
 
 * control under test
 xdut clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out ra3 ra2 ra1 ra0
@@ -204,6 +205,7 @@ xo7 bl7 blb7 ole q7 dout7 VDD VSS out_latch
 cq7 q7 VSS 5f
 xp7 dout7 VSS VSS VDD VDD pin7 sky130_fd_sc_hd__inv_1
 cp7 dout7 VSS 10f
+
 .control
 set num_threads=1
 save v(VDD) v(clk) v(wl_en) v(pre) v(wde) v(ole) v(sae_far) v(sae_b_far) v(xwl.pa1)

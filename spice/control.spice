@@ -29,10 +29,11 @@ xrd0 ck d0 VSS VSS VDD VDD rd0 sky130_fd_sc_hd__dfxtp_1
 * the wait tracks the address registers at every corner.
 xtog ck toggle_n VSS VSS VDD VDD toggle sky130_fd_sc_hd__dfxtp_2
 xtinv toggle VSS VSS VDD VDD toggle_n sky130_fd_sc_hd__inv_1
+* stands in for the predecoder input that loads each ra register
 xtload toggle VSS VSS VDD VDD toggle_load sky130_fd_sc_hd__inv_2
 xtold toggle ck VSS VSS VDD VDD toggle_old sky130_fd_sc_hd__dlxtn_1
-xtx toggle toggle_old VSS VSS VDD VDD decoded sky130_fd_sc_hd__xor2_1
-xtd decoded VSS VSS VDD VDD settled sky130_fd_sc_hd__buf_1
+xtx toggle toggle_old VSS VSS VDD VDD replica sky130_fd_sc_hd__xor2_1
+xtd replica VSS VSS VDD VDD settled sky130_fd_sc_hd__buf_1
 
 * word-line enable
 * clk itself ends the access, so wl_en falls at clk fall without the wait.

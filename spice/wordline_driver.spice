@@ -30,8 +30,10 @@ xni sel selb VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=
 xpi sel selb VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * level shifter
-* The nfets see only VDD on their gates (0.7 V of overdrive at ss, 1.62 V), so
-* they are made about ten times wider than the cross-coupled pfets they fight.
+* The nfets see only VDD on their gates (about 0.7 V of overdrive at ss,
+* 1.62 V), so they are four times as wide as the cross-coupled pfets they
+* fight. The pfets stay at 1 um because they also set how fast x returns to
+* VPP, which is most of the word-line fall.
 xls1 x sel VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xls2 xb selb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlp1 x xb VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

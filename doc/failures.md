@@ -65,6 +65,41 @@ and `>` are taken as redirection. Each `tran` opens a new plot, so the bisection
 keeps its state in `set` variables. A failed measure keeps its old value, so each
 measured vector is preset to an absurd value and the deck quits when one is left.
 
+## Word-line path and control
+
+**Word line slow to fall at ss.** Shifter pfets of 0.42 um pulled the driver's
+input back to VPP slowly, so the word line took 0.95 ns to fall below 0.3 V at
+ss_1v62_0C. 1 um shifter pfets and 1.26 um select-gate pfets brought it to
+0.72 ns, at the cost of 0.09 ns on the rise.
+
+**sae and sae_b 70 ps apart at tt.** sae_b went through one inv_8 and led sae,
+which goes through two stages. sae_b now comes from a nand2_4 with its inputs
+tied and sae's first stage is an inv_4, and the skew is 11 to 26 ps.
+
+**sae released too early.** sae fell only 0.39 ns after the word line was below
+0.3 V at tt. The hold chain was lengthened and sized at ff, where VPP is
+highest, and the gap is now 0.53 ns at ff and 1.0 ns at ss.
+
+**wde only 0.07 ns ahead of wl_en.** It was gated by the decode replica. It now
+comes from a write enable latched from the pins while clk is low and one delay
+cell after clk, and leads wl_en by 0.23 to 0.55 ns.
+
+**ole only 0.32 ns after sae.** A dlygate4sd1 was too short for the latch to
+regenerate. A dlygate4sd3 gives 0.41 to 0.64 ns.
+
+**clk to wl_en is 1.30 ns at ss, against 0.7 ns in the budget.** The clock
+buffer, the register's clock-to-q and the 0.28 ns predecode take 0.96 ns at ss,
+so 0.7 ns cannot be reached with kit flip-flops. wl_en waits for a replica
+register, which keeps 0.17 to 0.34 ns of decode margin at every corner run. The
+access budget carries the difference, and the fast access at ss is 4.28 ns
+against 6 ns.
+
+**Deck faults.** A measure with `fall=2` on a net that falls once failed, and an
+o21a instance that named one net twice stopped ngspice with "Too many
+parameters". Each measure now starts from a value the final check refuses. The
+control bench first took 20 minutes; the rows that never switch now carry a
+lumped load and it runs in about 7.
+
 ## Whole macro
 
 **The first read run would have taken hours.** The read deck first used a 20 ps
