@@ -8,7 +8,7 @@ from ormsense import read_bench
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def deck_for(tmp_path, target):
+def deck_for(tmp_path, target, scale=1.0, cc=1e-15, cd=0.2e-15):
     env = {
         "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
         "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
@@ -16,7 +16,7 @@ def deck_for(tmp_path, target):
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_VPP": "3.3",
     }
-    return read_bench.build_deck(env, "fast", 1.0, 0, 1e-15, 0.2e-15, target)
+    return read_bench.build_deck(env, "fast", scale, 0, cc, cd, target)
 
 
 def bridge_outputs(deck):
@@ -43,14 +43,7 @@ def test_no_bridge_drives_dout(tmp_path, target):
 
 
 def test_coupling_scale_reaches_the_macro(tmp_path):
-    env = {
-        "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
-        "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_VPP": "3.3",
-    }
-    deck = read_bench.build_deck(env, "fast", 1.5, 0, 1.4e-15, 0.3e-15, "macro")
+    deck = deck_for(tmp_path, "macro", scale=1.5, cc=1.4e-15, cd=0.3e-15)
     assert "cc=2.1000e-15" in deck and "cd=4.5000e-16" in deck
 
 

@@ -42,24 +42,39 @@ the access cycle and the calibration in full.
 
 ## Results
 
-All figures below are from the schematic (hand-written netlists with estimated
-wire loads and estimated Cc and Cd). No layout is drawn yet, and the model is not
-built yet.
+All figures below come from the schematic: hand-written netlists with estimated
+wire loads and estimated Cc and Cd. No layout is drawn yet, and the model is not
+built yet. They were printed by one whole `signoff run signoff/ormsense.toml` of
+this tree, made while designing, and CI prints them again on every landing.
 
-| Figure | Value | Limit | Run |
+| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | cal_code |
+|---|---|---|---|---|---|---|
+| read_fast, tt_1v80_27C | 0 | 0 | 326 | 2.96 | 0.388 | 1 |
+| read_fast, ss_1v62_0C | 0 | 0 | 192 | 4.28 | 0.278 | 1 |
+| read_fast, ff_1v98_0C | 0 | 0 | 317 | 2.18 | 0.683 | 1 |
+| read_fast, sf_1v62_85C | 0 | 0 | 293 | 3.70 | 0.316 | 1 |
+| read_fast, fs_1v98_0C | 0 | 0 | 323 | 2.42 | 0.604 | 1 |
+| read_slow, tt_1v80_27C | 0 | 0 | 332 | 3.32 | 0.244 | 1 |
+| read_slow, ss_1v62_0C | 0 | 0 | 327 | 4.76 | 0.154 | 1 |
+| read_slow, ff_1v98_0C | 0 | 0 | 320 | 2.49 | 0.514 | 1 |
+| read_slow, sf_1v62_85C | 0 | 0 | 295 | 4.16 | 0.187 | 1 |
+| read_slow, fs_1v98_0C | 0 | 0 | 358 | 2.72 | 0.439 | 1 |
+| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 | 0 | 182 | 4.27 | 0.279 | 1 |
+
+The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
+(slow), and at most 0.6 mW in fast mode at tt_1v80_27C. The power at ff and fs is
+above 0.6 mW, and the specification holds power at the typical corner only.
+Every run passed the search at code 0 and calibrated to code 1 (see Known limits
+in the datasheet).
+
+| Other figure | Value | Limit | Run |
 |---|---|---|---|
-| User words written and read back wrong | 0 | 0 | read_fast, tt_1v80_27C, schematic |
-| Wrong bits over the pattern set, fast mode | 0 | 0 | read_fast, tt_1v80_27C, schematic |
-| Least bit-line differential at sae, fast mode | 326 mV | at least 100 mV | read_fast, tt_1v80_27C, schematic |
-| Read access, fast mode | 2.96 ns | at most 6 ns | read_fast, tt_1v80_27C, schematic |
-| Power, fast mode, a read every 20 ns | 0.388 mW | at most 0.6 mW | read_fast, tt_1v80_27C, schematic |
-| Calibrated code, fast mode (codes failed before it) | 1 (0) | | read_fast, tt_1v80_27C, schematic |
+| Wrong bits on core3, 10 mismatch samples, each calibrated | 0 in each | 0 | core_mismatch, tt_1v80_27C, schematic |
 | Latch offset sigma, 30 samples | 7.7 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
-| Retention at 85 C, decay of the stored level only | 199 ms | at least 1 ms (stretch) | retention, tt_1v80_27C at 85 C, schematic |
+| Retention at 85 C, decay of the stored level only | 168 to 228 ms | at least 1 ms (stretch) | retention, every corner at 85 C, schematic |
+| Fast trim step, least | 0.187 ns (tt), 0.229 ns (ss) | at least 0.16 ns | delay_line, schematic |
 
-These were run one bench at one corner with `signoff sim` while designing. Every
-other corner and row is run by CI, and signoff/pending lists what is not met or
-not built yet.
+signoff/pending lists what is not met or not built yet.
 
 ## Setting up
 
@@ -81,11 +96,18 @@ means that all that failed is listed in signoff/pending.
 ## Simulation time
 
 The first whole read_fast run at tt_1v80_27C took 1,279 s of CPU time (21.5
-minutes on one core) for 1,703 transistors, 10,157 circuit equations and 23,615
-time points over 1.51 us of simulated time (76 clock cycles: reset, settle wait,
-pattern write, one search pass, 20 verify reads and four user words). The read
-benches therefore take `minutes = 45`. The 11 read runs and 10 mismatch samples
-of a whole sign-off fit in about an hour on 8 cores.
+minutes on one otherwise idle core) for 1,703 transistors, 10,157 circuit
+equations and 23,615 time points over 1.51 us of simulated time (76 clock cycles:
+reset, settle wait, pattern write, one search pass, 20 verify reads and four user
+words). The read benches therefore take `minutes = 45`. With eight runs at once
+on 8 cores each read run took 1,860 to 2,010 s (1,711 transistors after the
+sense-hold chain grew), and a core3 mismatch sample about as long, because the
+control block's kit cells are most of the devices. A whole sign-off took about
+80 minutes on 8 cores, over the 30-minute aim and inside CI's 120 minutes.
+
+Each run sets one ngspice thread, the KLU solver and a 0.5 ns largest step (the
+integrator refines every edge below that). A 20 ps step, which ngspice also takes
+as the largest step, made the same run several times slower.
 
 ## Layout of the repository
 
