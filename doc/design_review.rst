@@ -95,7 +95,9 @@ corner run named here runs in CI through ``signoff run``; where this table says
        pass. A fixed offset in the corner benches was not adopted, because it
        would simulate a circuit other than the design.
      - bl_diff_fast and bl_diff_slow, failed_codes in every read run, and
-       reads_mismatch.
+       reads_mismatch. In the first whole run every read run passed at code 0
+       with at least 182 mV at sae, so no early code was exercised (listed as
+       trim_range_start in signoff/pending).
    * - DR-10
      - At ss the latch senses through its nfets alone and the cell's line
        carried 25 fF more than its partner, so it leaned about 40 mV toward
@@ -119,7 +121,9 @@ corner run named here runs in CI through ``signoff run``; where this table says
      - Minor
      - Access is wl_en plus the delay at the calibrated code, plus regeneration
        and output. Both ranges start near 0.5 ns and the slow step is 0.6 ns.
-     - The delay_line bench, and failed_codes in read_slow.
+     - The delay_line bench, and failed_codes in read_slow. failed_codes was 0
+       in every read_slow run of the first whole run, so the case still
+       stands for the search (listed as trim_range_start in signoff/pending).
 
 Second review
 -------------

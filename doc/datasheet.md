@@ -84,19 +84,35 @@ reset) after the temperature or supplies move far from those at calibration.
 | Slow | 0.63 ns | 0.568 ns | 10.05 ns |
 
 Figures from the delay_line bench at tt_1v80_27C (schematic). The delay is
-monotonic in code in both ranges at tt, ss, ff and sf, and the block draws 20 to
-37 uA static current at those corners.
+monotonic in code in both ranges at every corner, the least fast step is 0.229 ns
+at ss_1v62_0C and 0.160 ns at ff_1v98_0C, and the block draws 20 to 37 uA static
+current. Its bias is set by a poly resistor into a diode-connected nfet, so it
+needs no start-up circuit, and it settles within 15 ns of the supply.
 
 ## Figures
 
-| Figure | Value | Run |
-|---|---|---|
-| Read access, fast mode | 2.96 ns | read_fast, tt_1v80_27C, schematic |
-| Least bit-line differential at sae | 326 mV | read_fast, tt_1v80_27C, schematic |
-| Power, fast mode, a read every 20 ns | 0.388 mW | read_fast, tt_1v80_27C, schematic |
-| Calibrated code, fast mode | 1 | read_fast, tt_1v80_27C, schematic |
-| Latch offset sigma | 7.7 mV | latch_offset, 30 samples at tt_1v80_27C, schematic |
-| Retention at 85 C (decay of the stored level only) | 199 ms | retention, tt_1v80_27C, schematic |
+All figures are from the schematic (estimated wire loads, estimated Cc and Cd),
+printed by a whole `signoff run signoff/ormsense.toml` while designing. The
+README gives every read run.
+
+| Figure | tt_1v80_27C | Worst corner | Limit |
+|---|---|---|---|
+| Read access, fast mode | 2.96 ns | 4.28 ns (ss_1v62_0C) | 6 ns |
+| Read access, slow mode | 3.32 ns | 4.76 ns (ss_1v62_0C) | 15 ns |
+| Least bit-line differential at sae, fast mode | 326 mV | 192 mV (ss_1v62_0C) | 100 mV |
+| Least bit-line differential at sae, slow mode | 332 mV | 295 mV (sf_1v62_85C) | 100 mV |
+| Least differential with Cc and Cd x1.5, fast mode | | 182 mV (ss_1v62_0C) | 100 mV |
+| Power, fast mode, a read every 20 ns | 0.388 mW | 0.683 mW (ff_1v98_0C) | 0.6 mW at tt |
+| Calibrated code, both modes | 1 | 1 at every corner | |
+| Latch offset sigma, 30 samples | 7.7 mV | | 12 mV |
+| Retention at 85 C (decay of the stored level only) | 199 ms | 168 ms (sf_1v62_85C) | 1 ms (stretch) |
+
+| Timing, fast mode, from the block benches | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
+|---|---|---|---|
+| clk to wl_en | 0.81 ns | 1.30 ns | 0.60 ns |
+| wl_en to word line at 90% of VPP | 0.43 ns | 0.60 ns | 0.33 ns |
+| sae to sae_b skew | 19 ps | 26 ps | 11 ps |
+| Word line below 0.3 V to sae falling | 0.83 ns | 1.00 ns | 0.53 ns |
 
 The power figure excludes the calibration logic, which is digital in the
 transistor benches. Its power will come from the flow's report once the flow is
@@ -108,10 +124,13 @@ The latch's own input noise from .noise has not been run yet.
 
 ## Known limits
 
-- At tt_1v80_27C code 0 of the fast range already reads every pattern, so the
-  search ends at code 1 and trims nothing there. The charge sharing is faster
-  than planned (the word line rises and the cell shares its charge within about
-  0.6 ns of the word-line enable), so the sense point lies before code 0.
+- At every corner run, in both modes, code 0 already reads every pattern, so
+  the search ends at code 1 and trims nothing. The word line reaches 90% of VPP
+  within 0.6 ns of the word-line enable even at ss and the cell shares its charge
+  with a time constant near 0.2 ns, while code 0 fires 0.62 ns (tt) to 0.87 ns
+  (ss) after the enable, plus the sae drivers. The sense point therefore lies
+  before code 0, and the crosstalk margin comes from signal, not from the trim.
 - The latch takes 1.33 ns from sae to 90% swing at ss_1v62_0C with about 100 mV
-  of input, against 0.9 ns in the access budget.
+  of input, against 0.9 ns in the access budget, and clk to wl_en is 1.30 ns at
+  ss against 0.7 ns. The fast access at ss is still 4.28 ns against 6 ns.
 - Cs/(Cs + Cbl) is 0.396 at ff_1v98_0C (cap low), just under the 0.4 target.

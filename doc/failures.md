@@ -108,6 +108,15 @@ time step, which ngspice also takes as the largest step, so a 100 ns stretch too
 solver took the same stretch in a fraction of that, with the integrator still
 refining every edge.
 
+**The search trims nothing.** Every read run, at every corner and in both modes,
+passed its first pass at code 0 and calibrated to code 1. The word line is faster
+than planned (90% of VPP within 0.6 ns of wl_en at ss against 1.5 ns in the plan)
+and the cell shares its charge with a time constant near 0.2 ns, while code 0 of
+the delay line fires 0.62 to 0.87 ns after wl_en, plus the sae drivers. The
+sense point therefore lies before code 0. The fix is to move code 0 earlier than
+the charge sharing, for example by starting the delay line from the register
+clock rather than from wl_en, and is not made yet.
+
 **The core3 netlist needed its pair as a cell.** signoff refuses a listed cell
 whose schematic uses a subcircuit it cannot find, so bitline_pair is a listed cell
 rather than an include of the read decks.
