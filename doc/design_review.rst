@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed. Each finding below was worked
 through as a concrete failing case, and the plan was changed. The last column
-names the test or run that covers the finding and whether it has run yet. A
-corner run named here runs in CI through ``signoff run``; where this table says
-"not run yet", no result of it exists so far.
+names the test or run that covers the finding. Every corner run named here is a
+row of ``signoff run signoff/ormsense.toml``, which CI runs whole; "the first
+whole run" is the one made while designing, whose figures the README gives. A
+bench that is not built yet is said so.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +85,9 @@ corner run named here runs in CI through ``signoff run``; where this table says
      - The fast range spans about 0.5 to 3.5 ns at tt and slows at the slow
        corner like the word-line path.
      - The delay_line bench (row delay_fast_reach) and reads_coupled at
-       ss_1v62_0C. The reads_coupled run has not run yet in a session; CI runs
-       it.
+       ss_1v62_0C. In the first whole run code 15 of the fast range was 3.17 ns
+       at ff and 4.98 ns at ss, and reads_coupled read every bit correctly at
+       code 1 with 182 mV at sae (schematic, estimated Cc and Cd).
    * - DR-9
      - In a noiseless nominal bench code 0 passed with sae firing before the
        word line conducted, because a balanced latch waited at its trip point.
@@ -114,7 +116,9 @@ corner run named here runs in CI through ``signoff run``; where this table says
      - The signal is budgeted for each stored value and the stored 1 is held
        at fs_1v98_0C.
      - bl_diff_fast at fs_1v98_0C, and the retention deck, which starts from the
-       level the cell really stores.
+       level the cell really stores. In the first whole run bl_diff_fast at
+       fs_1v98_0C was 323 mV and retention at 85 C was 228 ms there
+       (schematic).
    * - DR-12
      - The access table put sae at 2.9 ns after wl_en at ss, beyond the fast
        range, and the slow search passed at code 0 or 1 everywhere.
