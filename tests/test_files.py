@@ -31,7 +31,7 @@ def test_verify_order_follows_complements():
 
 
 def test_raw_ascii_reads():
-    waves = rawfile.read_raw(os.path.join(CASES, "tiny_ascii.raw"))
+    waves = rawfile.read_raw(os.path.join(CASES, "tiny_ascii_raw.txt"))
     assert list(waves["time"]) == [0.0, 1e-9, 2e-9]
     assert list(rawfile.vector(waves, "a")) == [0.0, 0.9, 1.8]
     assert waves["i(vsrc)"][2] == -3e-3
@@ -41,7 +41,7 @@ def test_raw_ascii_reads():
 
 def test_raw_garbled_fails():
     with pytest.raises(rawfile.RawFileError):
-        rawfile.read_raw(os.path.join(CASES, "garbled.raw"))
+        rawfile.read_raw(os.path.join(CASES, "garbled_raw.txt"))
 
 
 def test_spice_numbers():
