@@ -102,8 +102,8 @@ reset, settle wait, pattern write, one search pass, 20 verify reads and four use
 words). The read benches therefore take `minutes = 45`. With eight runs at once
 on 8 cores each read run took 1,860 to 2,010 s (1,711 transistors after the
 sense-hold chain grew), and a core3 mismatch sample about as long, because the
-control block's kit cells are most of the devices. A whole sign-off took about
-80 minutes on 8 cores, over the 30-minute aim and inside CI's 120 minutes.
+control block's kit cells are a third of the devices. A whole sign-off took about
+90 minutes on 8 cores, over the 30-minute aim and inside CI's 120 minutes.
 
 Each run sets one ngspice thread, the KLU solver and a 0.5 ns largest step (the
 integrator refines every edge below that). A 20 ps step, which ngspice also takes
