@@ -32,12 +32,16 @@ module read_cosim (
 
     // traffic after ready: 20 verify reads, each row right after a row holding
     // its complement word, then four user words written and read back
+`ifdef VERIFY_ONLY
+    localparam int STEPS = 20;
+`else
     localparam int STEPS = 28;
+`endif
     localparam logic [1:0] IDLE = 2'd0, VERIFY = 2'd1, USER_WRITE = 2'd2, USER_READ = 2'd3;
 
-    logic [1:0]  step_phase [STEPS];
-    logic [3:0]  step_row   [STEPS];
-    logic [7:0]  step_data  [STEPS];
+    logic [1:0]  step_phase [28];
+    logic [3:0]  step_row   [28];
+    logic [7:0]  step_data  [28];
 
     initial begin
         for (int k = 0; k < 4; k++) begin

@@ -1,15 +1,21 @@
-retention: stored 1 and stored 0 decaying next to a precharged bit-line
+retention: stored 1 and stored 0 decaying while other rows are read and written
 
-* We write a 1 and a 0 through the access device at {vpp}, close the word line to VSS and hold
-* both bit-lines at VHALF, which is the worst case for either value. retention_ms is the time
-* until the charge-shared signal |Vsn - VHALF| * Cs / (Cs + Cbl) falls to 100 mV, the lesser of
-* the two cells. Cs is measured on a third cell, Cbl is the estimated 35 fF of a bit-line.
-* It does not read the cell, so it says nothing about the calibrated sense code, the latch
-* offset, coupling from neighbours or word-line disturb from other rows. The MIM dielectric
-* has no leakage in the kit's model, so only the access device and its junction leak here.
-* If a node has not crossed by the end of the hold, its last decay rate is extrapolated.
-* That is conservative, because every leak path slows as the node approaches VHALF. A level
-* that does not move toward its limit over the last 30 ms is given 1 s.
+* We write a 1 and a 0 through the access device at {vpp} and close the word line to VSS.
+* Then, as reads and writes of other rows do, each bit-line spends half of every 20 ns
+* cycle at the rail opposite to its cell's level (0 V under the stored 1, VDD under the
+* stored 0) and the other half at VHALF. The stored 1 then sees Vgs = 0 for half the time,
+* its worst case, where a line held at VHALF gives Vgs = -VDD/2.
+*
+* retention_ms is the time until the charge-shared signal |Vsn - VHALF| * Cs / (Cs + Cbl)
+* falls to 100 mV, the lesser of the two cells. Cs is measured on a third cell, Cbl is the
+* estimated 35 fF of a bit-line. It does not read the cell, so it says nothing about the
+* calibrated sense code, the latch offset, coupling from neighbours or word-line disturb
+* from other rows, whose word lines stay at VSS here. The MIM dielectric has no leakage in
+* the kit's model, so only the access device and its junction leak here.
+* If a node has not crossed by the end of the hold, its decay rate over the last fifth of
+* the hold is extrapolated. That is conservative, because every leak path slows as the
+* node approaches VHALF. A level that does not move toward its limit over that stretch is
+* given 1 s.
 .include spice/dram_cell.spice
 
 .param cbl=35f
@@ -24,10 +30,13 @@ vwl wlsrc 0 pwl(0 0 2n 0 2.3n {vpp} 22n {vpp} 22.3n 0)
 rwl wlsrc wl 100
 
 * write drivers, then VHALF once the word line is closed
-vbl1 bl1src 0 pwl(0 {vdd} 25n {vdd} 25.3n {vdd/2})
+* A second source in series adds the half-cycle swing to the opposite rail from 40 ns.
+vbl1 bl1wr 0 pwl(0 {vdd} 25n {vdd} 25.3n {vdd/2})
+vbl1swing bl1src bl1wr pulse(0 {-vdd/2} 40n 0.3n 0.3n 9.7n 20n)
 rbl1 bl1src bl1 1k
 cbl1 bl1 0 {cbl}
-vbl0 bl0src 0 pwl(0 0 25n 0 25.3n {vdd/2})
+vbl0 bl0wr 0 pwl(0 0 25n 0 25.3n {vdd/2})
+vbl0swing bl0src bl0wr pulse(0 {vdd/2} 40n 0.3n 0.3n 9.7n 20n)
 rbl0 bl0src bl0 1k
 cbl0 bl0 0 {cbl}
 
@@ -42,12 +51,18 @@ vprobe snpi snp 0
 * The default gmin of 1 pS across every junction would leak picoamperes, far more than the
 * cell itself at 1.8 V, so it is lowered with the tolerances that bound the stored charge.
 .options gmin=1e-18 abstol=1e-18 chgtol=1e-22 method=gear
-.save v(sn1) v(sn0) v(snp) v(vhalf) i(vprobe)
+.save v(sn1) v(sn0) v(snp) v(vhalf) i(vprobe) v(bl1) v(bl0)
 
 .control
 set num_threads=1
 let failed = 0
-tran 1n 301m 0 100u
+
+* The hold is 0.4 ms of 20 ns cycles. Every edge is a breakpoint, so each 0.1 ms held
+* costs about 15 s of CPU. The stored 1 leaks at a nearly steady rate through its access
+* device at Vgs = 0, so a hold this short extrapolates it closely. On the schematic at
+* tt_1v80_27C and 85 C, this deck with a 2 ms hold saw the stored 1 cross at 0.99 ms,
+* where the 0.4 ms hold extrapolates 0.93 ms.
+tran 1n 0.40004m 0 1u
 
 let vbefore = -9
 let vafter = -1
@@ -55,14 +70,22 @@ let charge = -1
 let vh = -1
 let v1written = -1
 let v0written = 9
+let bl1low = 9
+let bl0high = -1
 meas tran vbefore find v(snp) at=4n > /dev/null
 meas tran vafter find v(snp) at=8n > /dev/null
 meas tran charge integ i(vprobe) from=4n to=8n > /dev/null
-meas tran vh find v(vhalf) at=1m > /dev/null
+meas tran vh find v(vhalf) at=1u > /dev/null
 meas tran v1written find v(sn1) at=30n > /dev/null
 meas tran v0written find v(sn0) at=30n > /dev/null
+meas tran bl1low find v(bl1) at=0.200045m > /dev/null
+meas tran bl0high find v(bl0) at=0.200045m > /dev/null
 if vbefore lt -1 or vafter le vbefore or charge le 0 or vh le 0 or v1written lt 0 or v0written gt 1
   echo "error: a set-up measure failed"
+  quit 1
+end
+if bl1low gt 0.1*vh or bl0high lt 1.9*vh
+  echo "error: the bit-lines do not reach the opposite rails"
   quit 1
 end
 let cs = charge/(vafter - vbefore)
@@ -75,8 +98,9 @@ if v1written le limit1 or v0written ge limit0
 end
 
 * time to the limit, or the final rate extrapolated
-let tend = 300m
-let tlast = 270m
+* Both points sit at the same phase of a cycle, at the end of its VHALF half.
+let tend = 0.40004m
+let tlast = 0.32004m
 let a1 = -1
 let b1 = -1
 let a0 = 9

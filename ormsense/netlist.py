@@ -54,23 +54,6 @@ def subcircuit(text, name):
     raise NetlistError(f"subcircuit {name} not found")
 
 
-def middle_pair_coupling(text):
-    """Cc and Cd of the middle pair of core3, in farads.
-
-    The schematic carries them as the parameters of the middle bitline_pair
-    instance (xpair1).
-    """
-    for line in subcircuit(text, "core3"):
-        words = line.split()
-        if words[0].lower() != "xpair1":
-            continue
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        if "cc" not in params or "cd" not in params:
-            raise NetlistError("the middle pair of core3 gives no cc or cd")
-        return spice_number(params["cc"]), spice_number(params["cd"])
-    raise NetlistError("core3 has no middle pair instance xpair1")
-
-
 def defined_subcircuits(text):
     return {line.split()[1].lower() for line in logical_lines(text) if line.lower().startswith(".subckt ")}
 
@@ -130,3 +113,91 @@ def transistor_count(text, top):
     if top.lower() not in bodies:
         raise NetlistError(f"subcircuit {top} not found")
     return count(top.lower(), set())
+
+
+def _net(node):
+    """Net of an extracted node: resistive pieces are named NET__piece."""
+    return node.split("__", 1)[0].lower()
+
+
+def middle_pair_loads(text):
+    """Wire loads of the middle pair (bl1, blb1) in the extracted core3, in farads and ohms.
+
+    cc_left, cc_pair and cc_right couple bl1 to blb0, bl1 to blb1 and blb1 to bl2. cd is the
+    mean coupling of a middle-pair storage node to the neighbouring pair's line (even rows to
+    blb0, odd rows to bl2). cw_* is the rest of the line's wiring capacitance, taken as to
+    ground: to VSS, the shields, supplies, word lines and the precharge and latch nets, but
+    not to the couplings above or to any storage node. rw_* is the resistance from the port
+    to the farthest point of the line.
+    """
+    import numpy
+
+    body = subcircuit(text, "core3")
+    coupling = {}
+    resistors = {}
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind not in "cr" or len(words) < 4:
+            continue
+        value = spice_number(words[3])
+        if kind == "c":
+            key = frozenset((_net(words[1]), _net(words[2])))
+            coupling[key] = coupling.get(key, 0.0) + value
+        elif _net(words[1]) == _net(words[2]):
+            resistors.setdefault(_net(words[1]), []).append((words[1].lower(), words[2].lower(), value))
+
+    def to_ground(line, separate):
+        total = 0.0
+        for key, value in coupling.items():
+            if line not in key or len(key) != 2:
+                continue
+            (other,) = key - {line}
+            if other in separate or other.startswith(("sn", "rsn")):
+                continue
+            total += value
+        if total <= 0.0:
+            raise NetlistError(f"core3 gives no wiring capacitance on {line}")
+        return total
+
+    def capacitance(first, second):
+        value = coupling.get(frozenset((first, second)), 0.0)
+        if value <= 0.0:
+            raise NetlistError(f"core3 gives no capacitance between {first} and {second}")
+        return value
+
+    def resistance(net):
+        pieces = resistors.get(net)
+        if not pieces:
+            raise NetlistError(f"core3 gives no wire resistance on {net}")
+        nodes = sorted({node for first, second, _ in pieces for node in (first, second)})
+        if net not in nodes:
+            raise NetlistError(f"the resistors of {net} do not reach its port")
+        index = {node: number for number, node in enumerate(n for n in nodes if n != net)}
+        laplacian = numpy.zeros((len(index), len(index)))
+        for first, second, value in pieces:
+            if value <= 0.0:
+                raise NetlistError(f"non-positive resistor on {net}")
+            for node, other in ((first, second), (second, first)):
+                if node in index:
+                    laplacian[index[node], index[node]] += 1.0 / value
+                    if other in index:
+                        laplacian[index[node], index[other]] -= 1.0 / value
+        try:
+            return float(numpy.max(numpy.diag(numpy.linalg.inv(laplacian))))
+        except numpy.linalg.LinAlgError:
+            raise NetlistError(f"the wire of {net} is not one connected piece")
+
+    storage = []
+    for row in range(16):
+        storage.append(capacitance(f"sn1_{row}", "blb0" if row % 2 == 0 else "bl2"))
+    return {
+        "cc_left": capacitance("bl1", "blb0"),
+        "cc_pair": capacitance("bl1", "blb1"),
+        "cc_right": capacitance("blb1", "bl2"),
+        "cd": sum(storage) / len(storage),
+        "cw_bl": to_ground("bl1", {"blb0", "blb1"}),
+        "cw_blb": to_ground("blb1", {"bl1", "bl2"}),
+        "rw_bl": resistance("bl1"),
+        "rw_blb": resistance("blb1"),
+    }

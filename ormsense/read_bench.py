@@ -12,7 +12,10 @@ import sys
 from . import measure, netlist, patterns, rawfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COSIM = os.path.join(ROOT, "build", "cosim", "read_cosim.vvp")
+COSIM = {
+    True: os.path.join(ROOT, "build", "cosim", "read_cosim.vvp"),
+    False: os.path.join(ROOT, "build", "cosim", "read_cosim_verify.vvp"),
+}
 PERIOD_NS = {"fast": 20.0, "slow": 40.0}
 MAX_CYCLES = 420
 RESET_CYCLES = 3
@@ -54,8 +57,8 @@ def core3_macro():
     lines = [
         ".subckt core3_macro clk en we a3 a2 a1 a0 " + data + " t3 t2 t1 t0 fast q2 q1 q0 dout2 dout1 dout0",
         "+ VDD VPP VHALF VSS",
-        f"xcontrol clk en we a3 a2 a1 a0 {data} dl_out ra3 ra2 ra1 ra0 {registered} pre wl_en wde sae sae_b ole VDD VSS control",
-        "xdelay wl_en dl_out t3 t2 t1 t0 fast VDD VSS delay_line",
+        f"xcontrol clk en we a3 a2 a1 a0 {data} dl_out ra3 ra2 ra1 ra0 {registered} pre wl_en dl_in wde sae sae_b ole VDD VSS control",
+        "xdelay dl_in dl_out t3 t2 t1 t0 fast VDD VSS delay_line",
         f"xwordline ra3 ra2 ra1 ra0 wl_en {rows} dwle dwlo VDD VPP VSS wordline_driver",
         f"xcore bl0 blb0 bl1 blb1 bl2 blb2 {rows} dwle dwlo pre wde rd0 rd1 rd2 sae sae_b VHALF VDD VSS core3",
     ]
@@ -65,7 +68,24 @@ def core3_macro():
     return "\n".join(lines) + "\n"
 
 
-def build_deck(env, mode, coupling_scale, start_code, cc, cd, target="macro"):
+def pair_parameters(loads, coupling_scale):
+    """The macro's bitline_pair parameters from the middle pair of the drawn core3.
+
+    Cc and Cd are scaled for the coupling margin run; the ground capacitance and
+    resistance of the lines are not.
+    """
+    return {
+        "cc": 0.5 * (loads["cc_left"] + loads["cc_right"]) * coupling_scale,
+        "ccp": loads["cc_pair"] * coupling_scale,
+        "cd": loads["cd"] * coupling_scale,
+        "cw": loads["cw_bl"],
+        "cwb": loads["cw_blb"],
+        "rw": loads["rw_bl"],
+        "rwb": loads["rw_blb"],
+    }
+
+
+def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", user=True):
     vdd = float(env["SIGNOFF_VDD"])
     vpp = float(env["SIGNOFF_VPP"])
     period = PERIOD_NS[mode]
@@ -119,7 +139,7 @@ def build_deck(env, mode, coupling_scale, start_code, cc, cd, target="macro"):
         f"aadc [{' '.join(sources)}] [{' '.join('g_' + n for n in DIGITAL_IN)}] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         f"alogic [{' '.join('g_' + n for n in DIGITAL_IN)}] [{' '.join('g_' + n for n in DIGITAL_OUT)}] null logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM}"]',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM[user]}"]',
         f"adac [{' '.join('g_' + n for n in DIGITAL_OUT)}] [{' '.join(DIGITAL_OUT)}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
     ]
@@ -142,7 +162,8 @@ def build_deck(env, mode, coupling_scale, start_code, cc, cd, target="macro"):
         + " ".join(f"dout{i}" for i in range(bits - 1, -1, -1))
     )
     if target == "macro":
-        dut = f"xmac {pins} VDD VPP VHALF VSS ormsense cc={cc * coupling_scale:.4e} cd={cd * coupling_scale:.4e}"
+        values = " ".join(f"{name}={value:.4e}" for name, value in pair_parameters(loads, coupling_scale).items())
+        dut = f"xmac {pins} VDD VPP VHALF VSS ormsense {values}"
     else:
         dut = f"xmac {pins} VDD VPP VHALF VSS core3_macro"
     lines += ["", "* device under test", dut, ""]
@@ -215,7 +236,7 @@ def accesses(t, waves, vdd):
     return found, ready[0]
 
 
-def figures(waves, vdd, start_code, target="macro"):
+def figures(waves, vdd, start_code, target="macro", user=True):
     t = waves["time"]
     level = vdd / 2
     get = lambda name: rawfile.vector(waves, name)
@@ -246,13 +267,15 @@ def figures(waves, vdd, start_code, target="macro"):
             user_read.append(word)
             user_expected.append(memory[row])
         windows.append((rise, fall))
-    if len(user_read) != len(patterns.USER_WORDS):
-        raise BenchError(f"{len(user_read)} user reads seen, {len(patterns.USER_WORDS)} expected")
+    expected_user = len(patterns.USER_WORDS) if user else 0
+    if len(user_read) != expected_user:
+        raise BenchError(f"{len(user_read)} user reads seen, {expected_user} expected")
 
     pairs = [(get(f"xmac.bl{i}"), get(f"xmac.blb{i}"), get(sae_node(target, i))) for i in range(bits)]
-    power_stop = [item[0] for item in found if item[0] > verify[-1][0]]
+    # the window closes at the next rising clock edge, whatever that cycle does
+    power_stop = [rise for rise in measure.crossings(t, get("clk"), level, rising=True, start=verify[-1][0]) if rise > verify[-1][0]]
     if not power_stop:
-        raise BenchError("no access after the verify reads to close the power window")
+        raise BenchError("no clock edge after the verify reads to close the power window")
     supplies = [
         (get("vdd"), waves["i(vvdd)"]),
         (get("vpp"), waves["i(vvpp)"]),
@@ -262,13 +285,14 @@ def figures(waves, vdd, start_code, target="macro"):
     failed = bool(measure.sample(t, get("cal_fail"), t[-1])[0] > level)
     return {
         "read_errors": measure.bit_errors(verify_read, verify_expected),
-        "user_errors": measure.bit_errors(user_read, user_expected),
+        "user_errors": measure.bit_errors(user_read, user_expected) if user else None,
         "bl_diff_mv": measure.bl_diff_mv(t, pairs, judged, level),
         "access_ns": measure.access_ns(t, get("clk"), douts, windows, level),
         "power_mw": measure.mean_power_mw(t, supplies, verify[0][0], power_stop[0]),
         "cal_code": code,
         "cal_fail": int(failed),
         "failed_codes": (16 - start_code) if failed else (code - 1 - start_code),
+        "first_pass_code": -1 if failed else code - 1,
         "ready_ns": ready_time * 1e9,
     }
 
@@ -279,17 +303,19 @@ def main(argv=None):
     parser.add_argument("--coupling-scale", type=float, default=1.0)
     parser.add_argument("--start-code", type=int, default=0)
     parser.add_argument("--target", choices=sorted(BITS), default="macro")
+    # user words cost eight accesses, so only the run whose rows read them has them
+    parser.add_argument("--no-user", dest="user", action="store_false")
     args = parser.parse_args(argv)
     try:
         env = environment()
-        if not os.path.exists(COSIM):
-            raise BenchError(f"{COSIM} is missing: run make first")
+        if not os.path.exists(COSIM[args.user]):
+            raise BenchError(f"{COSIM[args.user]} is missing: run make first")
         with open(env["SIGNOFF_NETLIST"]) as handle:
-            cc, cd = netlist.middle_pair_coupling(handle.read())
-        deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, cc, cd, args.target)
+            loads = netlist.middle_pair_loads(handle.read())
+        deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, loads, args.target, args.user)
         log = run_ngspice(env["SIGNOFF_DIR"], deck)
         waves = rawfile.read_raw(os.path.join(env["SIGNOFF_DIR"], "read.raw"))
-        results = figures(waves, float(env["SIGNOFF_VDD"]), args.start_code, args.target)
+        results = figures(waves, float(env["SIGNOFF_VDD"]), args.start_code, args.target, args.user)
     except (BenchError, measure.MeasureError, netlist.NetlistError, rawfile.RawFileError, OSError) as error:
         print(f"read bench failed: {error}", file=sys.stderr)
         return 1
@@ -307,19 +333,28 @@ def main(argv=None):
     except netlist.NetlistError as error:
         print(f"read bench failed: {error}", file=sys.stderr)
         return 1
-    for key, pattern in (("cpu_s", r"Total analysis time.*=\s*([0-9.eE+-]+)"), ("points", r"Transient timepoints\s*=\s*([0-9]+)")):
+    for key, pattern in (("cpu_s", r"Total CPU time.*=\s*([0-9.eE+-]+)"), ("points", r"Transient timepoints\s*=\s*([0-9]+)")):
         match = re.search(pattern, log)
         if match:
             stats[key] = match.group(1)
     with open(os.path.join(env["SIGNOFF_DIR"], "bench_stats.txt"), "w") as handle:
-        handle.write(f"cc_f {cc * args.coupling_scale:.4e}\ncd_f {cd * args.coupling_scale:.4e}\n")
+        for key, value in pair_parameters(loads, args.coupling_scale).items():
+            handle.write(f"{key} {value:.4e}\n")
         for key, value in stats.items():
             handle.write(f"{key} {value}\n")
         for key, value in results.items():
             handle.write(f"{key} {value}\n")
-    printed = ("read_errors", "user_errors", "bl_diff_mv", "access_ns", "power_mw", "cal_code", "failed_codes")
+    printed = ["read_errors", "user_errors", "bl_diff_mv", "access_ns", "power_mw", "cal_code", "failed_codes", "first_pass_code"]
     if args.target == "core3":
-        printed = ("read_errors", "bl_diff_mv", "cal_code", "failed_codes")
+        printed = ["read_errors", "bl_diff_mv", "cal_code", "failed_codes", "first_pass_code"]
+    if not args.user:
+        printed.remove("user_errors")
+    for key, value in pair_parameters(loads, args.coupling_scale).items():
+        scaled = value * 1e15 if key.startswith("c") else value
+        print(f"pair_{key}_{'ff' if key.startswith('c') else 'ohm'} = {scaled:.4g}")
+    for key in ("transistors", "points", "cpu_s"):
+        if key in stats:
+            print(f"{key} = {stats[key]}")
     for key in printed:
         value = results[key]
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")

@@ -1,9 +1,12 @@
 * Folded bit-line pair: 16 cells, two reference cells, wire RC and coupling
 
-* cw is the estimated wire capacitance of one line to ground (80 um of metal 1 at about
-* 0.17 fF/um), rw its resistance. cc and cd are the estimated coupling capacitances.
+* cw and rw are the wire capacitance to ground and the resistance of bl, cwb and rwb those
+* of blb, cc the coupling to the neighbouring pair's line, ccp the coupling between bl and
+* blb, and cd the storage-node-to-line coupling. The defaults are the
+* first estimates (80 um of metal 1 at about 0.17 fF/um); the read benches pass the drawn
+* core3's extracted values.
 .subckt bitline_pair bl blb xl xr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn rsnb VSS
-+ cc=1.5f cd=0.2f cw=14f rw=72
++ cc=1.5f ccp=1.5f cd=0.2f cw=14f rw=72 cwb=14f rwb=72
 
 * wire, four segments from the sense-amplifier end
 rw_bl1 bl bl_1 {rw/4}
@@ -14,20 +17,20 @@ rw_bl3 bl_2 bl_3 {rw/4}
 cw_bl3 bl_3 VSS {cw/4}
 rw_bl4 bl_3 bl_4 {rw/4}
 cw_bl4 bl_4 VSS {cw/4}
-rw_blb1 blb blb_1 {rw/4}
-cw_blb1 blb_1 VSS {cw/4}
-rw_blb2 blb_1 blb_2 {rw/4}
-cw_blb2 blb_2 VSS {cw/4}
-rw_blb3 blb_2 blb_3 {rw/4}
-cw_blb3 blb_3 VSS {cw/4}
-rw_blb4 blb_3 blb_4 {rw/4}
-cw_blb4 blb_4 VSS {cw/4}
+rw_blb1 blb blb_1 {rwb/4}
+cw_blb1 blb_1 VSS {cwb/4}
+rw_blb2 blb_1 blb_2 {rwb/4}
+cw_blb2 blb_2 VSS {cwb/4}
+rw_blb3 blb_2 blb_3 {rwb/4}
+cw_blb3 blb_3 VSS {cwb/4}
+rw_blb4 blb_3 blb_4 {rwb/4}
+cw_blb4 blb_4 VSS {cwb/4}
 
 * line to line, and bl to the left neighbour
-cc_pair1 bl_1 blb_1 {cc/4}
-cc_pair2 bl_2 blb_2 {cc/4}
-cc_pair3 bl_3 blb_3 {cc/4}
-cc_pair4 bl_4 blb_4 {cc/4}
+cc_pair1 bl_1 blb_1 {ccp/4}
+cc_pair2 bl_2 blb_2 {ccp/4}
+cc_pair3 bl_3 blb_3 {ccp/4}
+cc_pair4 bl_4 blb_4 {ccp/4}
 cc_left1 bl_1 xl {cc/4}
 cc_left2 bl_2 xl {cc/4}
 cc_left3 bl_3 xl {cc/4}

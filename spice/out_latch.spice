@@ -1,18 +1,50 @@
-* ormsense output latch and pin buffer, sky130_fd_sc_hd cells
+* ormsense output latch and pin buffer
 
 .subckt out_latch bl blb ole q dout VDD VSS
 
-* line receivers
-* One inverter on each line keeps the loads equal. The blb side gives the
-* data in bl polarity, and the bl side carries a matched dummy latch so both
-* inverters also see the same output load.
-xrb blb VSS VSS VDD VDD data sky130_fd_sc_hd__inv_1
-xrt bl VSS VSS VDD VDD data_n sky130_fd_sc_hd__inv_1
+* gated receivers
+* Each line drives the gate of one foot device, the same size on bl and blb, so the sense
+* latch sees equal loads. With ole low the series ole device is off, so a line at VHALF
+* finds no path. The line device sits at the foot, not at the latch node, so its drain
+* stays at ground between reads and its gate load does not depend on the data held.
+xrt_line mid_t bl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrt_gate qb ole mid_t VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrc_line mid_c blb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrc_gate qt ole mid_c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * latch
-xlq data ole VSS VSS VDD VDD q sky130_fd_sc_hd__dlxtp_1
-xld data_n ole VSS VSS VDD VDD dummy_q sky130_fd_sc_hd__dlxtp_1
+* Minimum devices. At fs_1v98_0C, where the nfet is slow and the pfet fast, the stack of
+* two 0.84 um nfets still carries nearly three times the current of a 0.42 um pfet at
+* mid-supply. Once the latch flips, that pfet is off and no current flows.
+xlt_n qt qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlt_p qt qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb_n qb qt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb_p qb qt VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* q to the calibration logic
+* qb and qt each drive one gate of this size, so the latch flips alike both ways.
+xq_n q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq_p q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pin buffer
-xbo q VSS VSS VDD VDD dout sky130_fd_sc_hd__buf_2
-.ends
+* The last stage drives a kit inv_1 and 10 fF at the pin.
+xd1_n dout_b qt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1_p dout_b qt VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2_n dout dout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2_p dout dout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+.ends out_latch

@@ -43,6 +43,13 @@ xlp2 xb x VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 * about 20 fF of word line to 90% of VPP well inside the rise budget
 xdp wl x VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xdn wl x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* word-line clamp
+* While VPP ramps after VDD, x lags VPP and the driver sits between its rails. Without the
+* clamp that lifted the word lines to 0.29 V at ff_1v98_0C (power_up bench, schematic).
+* selb holds it on in every unselected row and turns it off as the row is selected, well
+* before the shifter flips x, so a read's rise is not fought.
+xcl wl selb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
 
 .subckt wordline_driver ra3 ra2 ra1 ra0 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11

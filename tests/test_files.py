@@ -52,22 +52,6 @@ def test_spice_numbers():
         netlist.spice_number("cc")
 
 
-def test_middle_pair_coupling():
-    with open(os.path.join(CASES, "core3_schematic.spice")) as handle:
-        cc, cd = netlist.middle_pair_coupling(handle.read())
-    assert cc == pytest.approx(1.4e-15)
-    assert cd == pytest.approx(0.3e-15)
-
-
-def test_middle_pair_coupling_missing_fails():
-    with open(os.path.join(CASES, "core3_no_middle.spice")) as handle:
-        text = handle.read()
-    with pytest.raises(netlist.NetlistError):
-        netlist.middle_pair_coupling(text)
-    with pytest.raises(netlist.NetlistError):
-        netlist.middle_pair_coupling("* empty\n")
-
-
 def test_transistor_count_through_hierarchy():
     text = """
 .subckt leaf a b VSS

@@ -8,7 +8,19 @@ from ormsense import read_bench
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def deck_for(tmp_path, target, scale=1.0, cc=1e-15, cd=0.2e-15):
+LOADS = {
+    "cc_left": 0.8e-15,
+    "cc_right": 1.0e-15,
+    "cc_pair": 5e-15,
+    "cd": 0.3e-15,
+    "cw_bl": 18e-15,
+    "cw_blb": 17e-15,
+    "rw_bl": 450.0,
+    "rw_blb": 440.0,
+}
+
+
+def deck_for(tmp_path, target, scale=1.0, loads=LOADS):
     env = {
         "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
         "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
@@ -16,7 +28,7 @@ def deck_for(tmp_path, target, scale=1.0, cc=1e-15, cd=0.2e-15):
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_VPP": "3.3",
     }
-    return read_bench.build_deck(env, "fast", scale, 0, cc, cd, target)
+    return read_bench.build_deck(env, "fast", scale, 0, loads, target)
 
 
 def bridge_outputs(deck):
@@ -43,8 +55,19 @@ def test_no_bridge_drives_dout(tmp_path, target):
 
 
 def test_coupling_scale_reaches_the_macro(tmp_path):
-    deck = deck_for(tmp_path, "macro", scale=1.5, cc=1.4e-15, cd=0.3e-15)
-    assert "cc=2.1000e-15" in deck and "cd=4.5000e-16" in deck
+    deck = deck_for(tmp_path, "macro", scale=1.5)
+    line = next(line for line in deck.splitlines() if line.startswith("xmac "))
+    # Cc is the mean of both neighbours; Cc and Cd scale, ground load and resistance do not
+    assert "cc=1.3500e-15" in line and "ccp=7.5000e-15" in line and "cd=4.5000e-16" in line
+    assert "cw=1.8000e-14" in line and "cwb=1.7000e-14" in line
+    assert "rw=4.5000e+02" in line and "rwb=4.4000e+02" in line
+
+
+def test_missing_load_fails(tmp_path):
+    loads = dict(LOADS)
+    del loads["cd"]
+    with pytest.raises(KeyError):
+        deck_for(tmp_path, "macro", loads=loads)
 
 
 def test_missing_environment_fails(monkeypatch):
