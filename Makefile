@@ -2,13 +2,13 @@
 
 PYTHON ?= python3
 BUILD  := build
-COSIM  := $(BUILD)/cosim/read_cosim.vvp
+COSIM  := $(BUILD)/cosim/read_cosim.vvp $(BUILD)/cosim/read_cosim_verify.vvp
 CONFIG := signoff/ormsense.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all deps cosim lint test main signoff check clean
+.PHONY: all deps cosim lint layout test main signoff check crossed clean
 
-all: cosim lint
+all: cosim lint layout
 
 deps: $(BUILD)/.deps
 
@@ -19,9 +19,21 @@ $(BUILD)/.deps: requirements.txt
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/ormsense_cal.sv benches/read_cosim.sv
+$(BUILD)/cosim/read_cosim.vvp: rtl/ormsense_cal.sv benches/read_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# verify reads only, for the runs whose rows read no user words
+$(BUILD)/cosim/read_cosim_verify.vvp: rtl/ormsense_cal.sv benches/read_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -DVERIFY_ONLY -o $@ $^
+
+layout: $(BUILD)/layout/core3.gds
+
+$(BUILD)/layout/core3.gds: layout/core3.tcl
+	mkdir -p $(dir $@)
+	CORE3_OUT=$(dir $@) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+	test -s $@
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/ormsense_cal.sv --top-module ormsense_cal
@@ -39,7 +51,13 @@ signoff: all deps
 	signoff run $(CONFIG)
 
 check: all deps test
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); status=$$?; \
+	signoff run signoff/core3.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# each block's shortest bench at the crossed corners, outside CI (doc/crossed_corners.md)
+crossed: all deps
+	bash sweeps/crossed.sh
 
 clean:
 	rm -rf $(BUILD)
