@@ -2,6 +2,8 @@ delay_line: trim range, monotonicity, static current and bias start-up
 
 * The supply ramps from 0 at 2 ns to vdd at 12 ns. The delay is taken on the second input
 * pulse, which starts 10 ns after the first one ends, so every figure includes the reset.
+* Edges are counted from 59 ns on, because out can pulse once while the supply ramps and
+* the slow-range loads lag the precharge.
 .include spice/delay_line.spice
 
 .param fastsel=1 b3=0 b2=0 b1=0 b0=0
@@ -26,7 +28,7 @@ rt1 t1src t1 1k
 vt0 t0src 0 pwl(0 0 2n 0 12n {b0*vdd})
 rt0 t0src t0 1k
 
-* wl_en from a kit buffer, two accesses
+* dl_in from a kit buffer, two accesses
 vpulse pulse 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0)
 rpulse pulse pulse_r 100
 xdrive pulse_r 0 0 vdda vdda in sky130_fd_sc_hd__buf_2
@@ -70,7 +72,7 @@ foreach mode 1 0
     let ihigh = 1
     meas tran vsup find v(vdd) at=29n > /dev/null
     let vmid = vsup/2
-    meas tran tdelay trig v(in) val=$&vmid rise=2 targ v(out) val=$&vmid rise=2 > /dev/null
+    meas tran tdelay trig v(in) val=$&vmid td=59n rise=1 targ v(out) val=$&vmid td=59n rise=1 > /dev/null
     meas tran ilow avg i(vdut) from=25n to=29n > /dev/null
     meas tran ihigh avg i(vdut) from=77n to=79.5n > /dev/null
     if vsup lt 0 or tdelay lt 0 or ilow gt 0 or ihigh gt 0

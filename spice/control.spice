@@ -1,84 +1,120 @@
-* ormsense control: input registers and access timing, sky130_fd_sc_hd cells
+* ormsense control: input latches and access timing
+
+* input latch, open while clk is low
+* The latch holds through the high phase, so the row, the write data and we are
+* settled before clk rises and wl_en needs no decode wait. Inputs must hold until
+* clk has risen, which the launch from the rising edge gives.
+.subckt control_latch d q qb clk ckb VDD VSS
+xtn d ckb x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp d clk x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xin qb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip qb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xon q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xop q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xfn q clk x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfp q ckb x VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends control_latch
+
+* inverter with a long channel, for the hold and output delays
+.subckt control_slow a y VDD VSS
+xn y a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp y a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends control_slow
 
 .subckt control clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out ra3 ra2 ra1 ra0
-+ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en wde sae sae_b ole VDD VSS
++ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde sae sae_b ole VDD VSS
 
-* clock
-xck clk VSS VSS VDD VDD ck sky130_fd_sc_hd__clkbuf_4
+* latch clock
+xckn ckb clk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckp ckb clk VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input registers
-xren ck en VSS VSS VDD VDD en_q sky130_fd_sc_hd__dfxtp_1
-xrwe ck we VSS VSS VDD VDD we_q sky130_fd_sc_hd__dfxtp_1
-xra3 ck a3 VSS VSS VDD VDD ra3 sky130_fd_sc_hd__dfxtp_2
-xra2 ck a2 VSS VSS VDD VDD ra2 sky130_fd_sc_hd__dfxtp_2
-xra1 ck a1 VSS VSS VDD VDD ra1 sky130_fd_sc_hd__dfxtp_2
-xra0 ck a0 VSS VSS VDD VDD ra0 sky130_fd_sc_hd__dfxtp_2
-xrd7 ck d7 VSS VSS VDD VDD rd7 sky130_fd_sc_hd__dfxtp_1
-xrd6 ck d6 VSS VSS VDD VDD rd6 sky130_fd_sc_hd__dfxtp_1
-xrd5 ck d5 VSS VSS VDD VDD rd5 sky130_fd_sc_hd__dfxtp_1
-xrd4 ck d4 VSS VSS VDD VDD rd4 sky130_fd_sc_hd__dfxtp_1
-xrd3 ck d3 VSS VSS VDD VDD rd3 sky130_fd_sc_hd__dfxtp_1
-xrd2 ck d2 VSS VSS VDD VDD rd2 sky130_fd_sc_hd__dfxtp_1
-xrd1 ck d1 VSS VSS VDD VDD rd1 sky130_fd_sc_hd__dfxtp_1
-xrd0 ck d0 VSS VSS VDD VDD rd0 sky130_fd_sc_hd__dfxtp_1
-
-* decode wait
-* A replica address register toggles every cycle, and a latch that is open
-* while clk is low holds its old state, so their XOR rises one clock-to-q
-* after every rising edge and falls after clk falls. wl_en waits for it, so
-* the wait tracks the address registers at every corner.
-xtog ck toggle_n VSS VSS VDD VDD toggle sky130_fd_sc_hd__dfxtp_2
-xtinv toggle VSS VSS VDD VDD toggle_n sky130_fd_sc_hd__inv_1
-* stands in for the predecoder input that loads each ra register
-xtload toggle VSS VSS VDD VDD toggle_load sky130_fd_sc_hd__inv_2
-xtold toggle ck VSS VSS VDD VDD toggle_old sky130_fd_sc_hd__dlxtn_1
-xtx toggle toggle_old VSS VSS VDD VDD replica sky130_fd_sc_hd__xor2_1
-xtd replica VSS VSS VDD VDD settled sky130_fd_sc_hd__buf_1
+* input latches
+xlen en en_q en_qb clk ckb VDD VSS control_latch
+xlwe we we_q we_qb clk ckb VDD VSS control_latch
+xla3 a3 ra3 ra3b clk ckb VDD VSS control_latch
+xla2 a2 ra2 ra2b clk ckb VDD VSS control_latch
+xla1 a1 ra1 ra1b clk ckb VDD VSS control_latch
+xla0 a0 ra0 ra0b clk ckb VDD VSS control_latch
+xld7 d7 rd7 rd7b clk ckb VDD VSS control_latch
+xld6 d6 rd6 rd6b clk ckb VDD VSS control_latch
+xld5 d5 rd5 rd5b clk ckb VDD VSS control_latch
+xld4 d4 rd4 rd4b clk ckb VDD VSS control_latch
+xld3 d3 rd3 rd3b clk ckb VDD VSS control_latch
+xld2 d2 rd2 rd2b clk ckb VDD VSS control_latch
+xld1 d1 rd1 rd1b clk ckb VDD VSS control_latch
+xld0 d0 rd0 rd0b clk ckb VDD VSS control_latch
 
 * word-line enable
-* clk itself ends the access, so wl_en falls at clk fall without the wait.
-xwa settled ck en_q VSS VSS VDD VDD wl_en_int sky130_fd_sc_hd__and3_1
-xwb wl_en_int VSS VSS VDD VDD wl_en sky130_fd_sc_hd__buf_4
+* the word-line driver's enable inputs hang on wl_en
+xwan1 wl_en_n clk wan VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwan2 wan en_q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwap1 wl_en_n clk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwap2 wl_en_n en_q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwon wl_en wl_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwop wl_en wl_en_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The delay line starts from its own light copy of the wl_en inverter, so it leaves
+* wl_en_n at the same instant as the word line and without the word-line load.
+xdin dl_in wl_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdip dl_in wl_en_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * write enable
-* The write is latched from the pins while clk is low, so it is stable at
-* the rising edge and wde cannot pulse at the start of a read that follows
-* a write. wde waits one delay cell for din to leave its registers.
-xwr en we VSS VSS VDD VDD write_next sky130_fd_sc_hd__and2_1
-xwl write_next ck VSS VSS VDD VDD write_q sky130_fd_sc_hd__dlxtn_1
-xwk ck VSS VSS VDD VDD ck_late sky130_fd_sc_hd__dlygate4sd1_1
-xwd write_q ck_late VSS VSS VDD VDD wde_int sky130_fd_sc_hd__and2_1
-xwo wde_int VSS VSS VDD VDD wde sky130_fd_sc_hd__buf_4
+* we is latched before clk rises, so a read after a write never pulses wde, and
+* wde rises with wl_en, well before the word line.
+xwdn1 wde_n clk wdn1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwdn2 wdn1 en_q wdn2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwdn3 wdn2 we_q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwdp1 wde_n clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwdp2 wde_n en_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwdp3 wde_n we_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xwdon wde wde_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xwdop wde wde_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sense hold
-* sae must stay up 0.5 ns after the word line is below 0.3 V, and the word
-* line takes 0.4 to 0.7 ns to get there after wl_en falls. The chain is set
-* at the fast corner, where VPP is highest and the cells here are quickest.
-xh1 wl_en VSS VSS VDD VDD hold1 sky130_fd_sc_hd__dlygate4sd3_1
-xh2 hold1 VSS VSS VDD VDD hold2 sky130_fd_sc_hd__dlygate4sd3_1
-xh3 hold2 VSS VSS VDD VDD hold3 sky130_fd_sc_hd__dlygate4sd2_1
-xarm wl_en hold3 VSS VSS VDD VDD armed sky130_fd_sc_hd__or2_1
+* keep follows wl_en about 1 ns late, so sae stays up while the word line falls
+* below 0.3 V and the latch restores the row.
+xh1 wl_en hold VDD VSS control_slow
+xh2 hold keep VDD VSS control_slow
 
-* sense enable
-* Set by dl_out, held by its own output, and cleared only when armed falls,
-* so the time dl_out takes to fall does not move sae.
-xsl dl_out sense armed VSS VSS VDD VDD sense sky130_fd_sc_hd__o21a_1
-xsb sense VSS VSS VDD VDD sense_buf sky130_fd_sc_hd__buf_4
+* sense latch
+* dl_out sets it with no arming, so code 0 fires as early as the delay line
+* allows. keep holds it after wl_en falls. dl_out falls only as the delay line's
+* ramp recharges, so at late slow codes sae can outlast keep by a few ns.
+xsln1 sense_n dl_out VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsln2 sense_n sense sln VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsln3 sln keep VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslp1 slp dl_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp2 sense_n sense slp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslp3 sense_n keep slp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsfn sense sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfp sense sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sense drivers
-* sae goes through two inverters and sae_b through one gate. That gate is
-* a NAND2 with its inputs tied, whose series nfets slow its fall and whose
-* parallel pfets speed its rise, so both edges line up with sae.
-xsa1 sense_buf VSS VSS VDD VDD sense_n sky130_fd_sc_hd__inv_4
-xsa2 sense_n VSS VSS VDD VDD sae sky130_fd_sc_hd__inv_8
-xsn1 sense_buf sense_buf VSS VSS VDD VDD sae_b sky130_fd_sc_hd__nand2_4
+* sae is one stage from sense_n and sae_b two. The sae_b stages are sized up and
+* sae's nfet down so that both edges stay within the skew limit. The eight latch switches load sae with about 60 fF and sae_b with 140 fF.
+xsan sae sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsap sae sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsbn1 sense_d sense_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbp1 sense_d sense_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbn2 sae_b sense_d VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbp2 sae_b sense_d VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * precharge
-xpr ck sae VSS VSS VDD VDD pre_int sky130_fd_sc_hd__nor2_1
-xpo pre_int VSS VSS VDD VDD pre sky130_fd_sc_hd__buf_4
+xprn1 pre clk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprn2 pre sae VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprp1 prp clk VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xprp2 pre sae prp VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output latch enable, reads only
-xod sae VSS VSS VDD VDD sae_late sky130_fd_sc_hd__dlygate4sd3_1
-xoa we_q sae_late ck VSS VSS VDD VDD ole_int sky130_fd_sc_hd__and3b_1
-xoo ole_int VSS VSS VDD VDD ole sky130_fd_sc_hd__buf_4
-.ends
+* It opens once the sense latch has had time to resolve and closes as clk falls,
+* well before pre rises.
+xo1 sense sense_l1 VDD VSS control_slow
+xo2 sense_l1 sense_late VDD VSS control_slow
+xoan1 ole_n clk oan1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoan2 oan1 we_qb oan2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoan3 oan2 sense_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoap1 ole_n clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoap2 ole_n we_qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoap3 ole_n sense_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoon ole ole_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoop ole ole_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends control
