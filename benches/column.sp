@@ -2,7 +2,7 @@ column: write over a resolved latch, and the latch lean with no cell signal
 
 .include spice/bitline_pair.spice
 
-.param cc=1.5f cd=0.2f amp=0
+.param amp=0
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,8 +11,9 @@ vhalf_src vhalf_in 0 {vdd/2}
 rhalf vhalf_in vhalf 1k
 
 * column
-xpair bl blb vhalf vhalf wl0 wl1 wl2 0 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn rsnb vss bitline_pair cc={cc} cd={cd}
-ccright blb vhalf {cc}
+xpair bl blb vhalf vhalf wl0 wl1 wl2 0 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn rsnb vss bitline_pair
+* blb to the next pair's line, the extracted value in bitline_pair
+ccright blb vhalf 0.63f
 xpre bl blb rsn rsnb pre wde din vhalf vdd vss precharge
 xsa bl blb sae sae_b vdd vss sense_amp
 
@@ -22,7 +23,9 @@ xload_blb blb vss vss vdd vdd blb_out sky130_fd_sc_hd__inv_1
 cload_bl bl_out 0 2f
 cload_blb blb_out 0 2f
 
-* Cycle k accesses from 4 + 20k ns, with the word line at +1 ns and sae at +2.5 ns.
+* Cycle k accesses from 4 + 20k ns, with the word line at +1 ns and sae at +2 ns. The
+* drawn core3's 41 fF lines slow the latch, so sae comes early enough that it has fully
+* resolved the old data 1.9 ns later, when the write data arrives.
 * Cycle 0 reads row 2 with no cell signal. Cycles 1, 2, 5 and 6 write rows 1 and 0
 * with the new data arriving at +4 ns, after the latch has resolved the old data.
 * Cycles 3, 4, 7 and 8 read them back.
@@ -41,8 +44,8 @@ rdwlo dwlo_src dwlo 200
 
 * control signals through kit buffers
 vpre pre_src 0 pulse({vdd} 0 4n 0.1n 0.1n 10.8n 20n)
-vsae sae_src 0 pulse(0 {vdd} 6.5n 0.1n 0.1n 7.8n 20n)
-vsaeb saeb_src 0 pulse({vdd} 0 6.5n 0.1n 0.1n 7.8n 20n)
+vsae sae_src 0 pulse(0 {vdd} 6n 0.1n 0.1n 8.3n 20n)
+vsaeb saeb_src 0 pulse({vdd} 0 6n 0.1n 0.1n 8.3n 20n)
 vwde wde_src 0 pwl(0 0 28n 0 28.1n {vdd} 34.4n {vdd} 34.5n 0 48n 0 48.1n {vdd} 54.4n {vdd} 54.5n 0
 + 108n 0 108.1n {vdd} 114.4n {vdd} 114.5n 0 128n 0 128.1n {vdd} 134.4n {vdd} 134.5n 0)
 vdin din_src 0 pwl(0 0 28n 0 28.1n {vdd} 108n {vdd} 108.1n 0)

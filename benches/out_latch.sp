@@ -1,6 +1,5 @@
 out_latch: data in both polarities, ole to dout, and supply current with the lines at VHALF
 
-.param cc=1.5f cd=0.2f
 
 * supplies
 * The output latch has its own supply source, so its current is seen alone.
@@ -11,8 +10,9 @@ vhalf_src vhalf_in 0 {vdd/2}
 rhalf vhalf_in vhalf 1k
 
 * column
-xpair bl blb vhalf vhalf wl0 wl1 wl2 wl3 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn rsnb vss bitline_pair cc={cc} cd={cd}
-ccright blb vhalf {cc}
+xpair bl blb vhalf vhalf wl0 wl1 wl2 wl3 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn rsnb vss bitline_pair
+* blb to the next pair's line, the extracted value in bitline_pair
+ccright blb vhalf 0.63f
 xpre bl blb rsn rsnb pre wde din vhalf vdd vss precharge
 xsa bl blb sae sae_b vdd vss sense_amp
 xout bl blb ole q dout vddl vss out_latch

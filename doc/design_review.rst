@@ -171,3 +171,91 @@ Nothing was simulated for them.
      - Every full-array read takes the middle pair's extracted bl and blb
        ground capacitance and wire resistance from the same core3 netlist.
      - Not built yet (core3 is not drawn). Listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists and the waveforms of
+one sign-off run. The findings below changed the control, the delay line, the
+output latch and the read benches, and brought the drawn core3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - Every read run, at five corners and in both modes, passed at code 0 and
+       calibrated to code 1. At tt_1v80_27C sae fired 1.12 ns after wl_en,
+       while the pair held 100 mV 0.40 ns after it.
+     - Blocks the technique
+     - Code 0 of both ranges fires before the pair holds 20 mV. The delay line
+       starts from a light copy of the wl_en inverter, and its code 0 is 0.16
+       to 0.33 ns. A balanced latch in a nominal bench still passes code 0,
+       because the late signal tips it (see doc/failures.md), so the first
+       step carries an extra load and code 1 lands after the latest 100 mV
+       point.
+     - Rows control_code0_fast and control_code0_slow at every corner (code
+       0's sae against the 20 mV point of a real word-line path and column).
+       failed_codes and first_pass_code printed by every read run and every
+       core_mismatch sample. bl_diff_fast and bl_diff_slow at the calibrated
+       code.
+   * - RV-2
+     - The sense latch was armed by wl_en OR the hold chain, so sae could not
+       fire before wl_en plus a gate and the drivers.
+     - Blocks RV-1's fix
+     - The hand-written sense latch is set directly by dl_out. keep, wl_en
+       through two long-channel inverters, holds it after wl_en falls.
+     - The code-0 rows of RV-1, and control_sense_skew.
+   * - RV-3
+     - A start that does not track the decode and word-line path would add
+       0.16 to 0.27 ns of supply drift at ss, 2.4 to 2.8 fast steps against a
+       guard of one.
+     - Risks reads in use
+     - The delay line starts at wl_en, whose edge is a gate of clk now that
+       the inputs are latched in the low phase, and its detector trips near
+       VDD/2 so that the delay follows the signal over supply.
+     - Row drift_guard (the drift bench) at every corner: calibrated at one
+       end of temperature, VDD and VPP (0 C, 1.62 V, 3.3 V against 85 C,
+       1.98 V, 3.6 V) and read at the other, drift at most one step.
+   * - RV-4
+     - Kit inverters on bl and blb drew 4.2 uA each at tt and 18.4 uA at ff
+       with the lines at VHALF, 0.58 mW at ff for sixteen.
+     - Risks power and standby current
+     - Receivers gated by ole, with no path while ole is low. The output latch
+       fell from 46 to 14 transistors a bit.
+     - Rows out_latch_receiver_current, idle_clock and idle_stopped at every
+       corner, and power_fast.
+   * - RV-5
+     - One read run was about 1,000 s of CPU and the whole CI about 380 CPU
+       minutes, three hours on two cores.
+     - Blocks CI
+     - Hand-written control (614 to 164 transistors) and output latches (368
+       to 112), a two-cycle settle wait, user words only in read_fast, and a
+       largest step of 2 ns (figures within 0.1% of 0.5 ns). A leaner
+       word-line driver was tried and not taken (doc/failures.md).
+     - The CPU of every bench and of the whole .ci/run, recorded in the
+       README.
+   * - RV-6
+     - The retention deck held both lines at VHALF, the mildest case for a
+       stored 1.
+     - Risks the retention figure
+     - Each line sits at the rail opposite its cell's level for half of every
+       cycle.
+     - The retention row (stretch). Retention now misses its stretch target at
+       the fast-nfet corners (doc/failures.md). Reading the aged cell at the
+       calibrated code comes with the model and stays in signoff/pending.
+   * - RV-7
+     - With sense enable 1 ns after the word line, bl_diff_core3 reads a
+       plateau, so an asymmetric latch or a resistive line in the drawing
+       passes it.
+     - Risks the layout fault and the drawn core's rows
+     - core3_sense also prints each latch's lean with no signal and its time
+       from sae to half-rail differential, on the extracted netlist.
+     - Rows core3_lean_0 to 2 and core3_sense_time_0 to 2 in
+       signoff/core3.toml at every corner, and the planted layout fault
+       missing_line_shield, which core3_lean_1 catches.

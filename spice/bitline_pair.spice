@@ -2,11 +2,11 @@
 
 * cw and rw are the wire capacitance to ground and the resistance of bl, cwb and rwb those
 * of blb, cc the coupling to the neighbouring pair's line, ccp the coupling between bl and
-* blb, and cd the storage-node-to-line coupling. The defaults are the
-* first estimates (80 um of metal 1 at about 0.17 fF/um); the read benches pass the drawn
-* core3's extracted values.
+* blb, and cd the storage-node-to-line coupling. The defaults are the middle pair of the
+* drawn core3 as `signoff extract` gave it at tt, rounded, so that the block benches see the
+* drawn lines. The read benches pass the values of the netlist that signoff hands them.
 .subckt bitline_pair bl blb xl xr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn rsnb VSS
-+ cc=1.5f ccp=1.5f cd=0.2f cw=14f rw=72 cwb=14f rwb=72
++ cc=0.63f ccp=3.77f cd=0.153f cw=41.4f rw=450 cwb=41.2f rwb=450
 
 * wire, four segments from the sense-amplifier end
 rw_bl1 bl bl_1 {rw/4}

@@ -97,6 +97,9 @@ xmnzn nonzero zero VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmnzp nonzero zero VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmxn ramp nonzero cx VSS sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
 xmxp ramp zero cx VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcx VSS cx VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 1.7 trim units. With the drawn core3's 41 fF lines the slowest stored 1 in the
+* read runs reached 100 mV 0.95 ns after wl_en at ss_1v62_0C, and code 1 must fire
+* well after that.
+xmcx VSS cx VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends delay_line

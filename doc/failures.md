@@ -49,6 +49,12 @@ left the reference cell 9 mV low at tt and 14 mV low at ff, so the column leaned
 by −6.6 mV at tt and −8.8 mV at ff. A half-size dummy device on pre_b takes the
 charge back and the lean is now within ±1.8 mV at every corner.
 
+**Output receivers drew current at VHALF.** A plain kit inverter on each line
+conducts with its input at VDD/2, 4.2 uA at tt and 18.4 uA at ff for each of
+sixteen. Each line now drives one nfet at the foot of a stack whose series nfet
+is gated by ole, feeding a ratioed latch, so the receivers draw under 1 nA at
+VHALF and the 46-transistor kit-cell latch became 14 transistors.
+
 **No-signal cell not at VHALF in the bench.** Setting the cell through its own
 word line left it 20 mV low from feedthrough. The column bench now sets it with
 an initial condition.
@@ -66,6 +72,43 @@ keeps its state in `set` variables. A failed measure keeps its old value, so eac
 measured vector is preset to an absurd value and the deck quits when one is left.
 
 ## Word-line path and control
+
+**clk to wl_en was 0.82 ns at tt and 1.30 ns at ss.** Flip-flops change their
+outputs at the edge, so wl_en had to wait for a replica of the decode. The
+inputs now go through latches that are open while clk is low, so the row and the
+data settle in the low phase and wl_en is a gate of clk. It is 0.14 ns at tt and
+0.21 ns at ss, and the control's own count fell from 614 to 164 transistors.
+
+**Slow code 0 was three times the fast one.** The range switch cut the ramp
+current. Both ranges now run the same current, and the slow range adds twice
+each trim load behind a switch, so code 0 is the same in both.
+
+**The first trim steps were squeezed and the slow range went nonmonotonic.** The
+low-bit transmission gates were small against their loads, so those loads lagged
+the ramp. The switches are now sized in proportion to their loads.
+
+**Drift was 1.28 steps at tt.** A detector skewed high made the delay about twice
+as sensitive to supply as the signal. A detector that trips near VDD/2 brought
+the drift to 0.04 to 0.51 steps.
+
+**Sense skew was 95 ps in the hand-written drivers.** sae_b is one stage deeper
+than sae. Its stages were sized up and sae's nfet down, for 24 to 42 ps.
+
+**dl_out pulsed once while the supply ramped.** The slow-range loads lag the
+precharge, so the delay_line bench's edge count broke at sf. The bench counts
+edges from 59 ns on.
+
+**Word lines rose to 0.29 V at power-up.** With VDD first and VPP lagging, the
+driver's input lagged VPP and it conducted both ways. A clamp nfet on each word
+line, gated by selb, holds it below 0.04 V in that order.
+
+**A leaner word-line driver was tried and not taken.** Level-shifting the
+predecoded lines once and building each row from a pass pfet and three nfets
+cut the driver from 334 to 208 transistors. The word line rose 0.10 to 0.16 ns
+later, fell 0.5 ns later (the shifter node rises through a small pfet), the
+dummy word lines led the rows by 0.1 ns, and the VPP-first power-up peak at ss
+rose to 0.275 V. The slower fall would have cut the sense hold after the word
+line closes from 1.22 ns to about 0.7 ns at ss, so the driver was kept as it was.
 
 **Word line slow to fall at ss.** Shifter pfets of 0.42 um pulled the driver's
 input back to VPP slowly, so the word line took 0.95 ns to fall below 0.3 V at
@@ -108,15 +151,73 @@ time step, which ngspice also takes as the largest step, so a 100 ns stretch too
 solver took the same stretch in a fraction of that, with the integrator still
 refining every edge.
 
-**The search trims nothing.** Every read run, at every corner and in both modes,
-passed its first pass at code 0 and calibrated to code 1. The word line is faster
-than planned (90% of VPP within 0.6 ns of wl_en at ss against 1.5 ns in the plan)
-and the cell shares its charge with a time constant near 0.2 ns, while code 0 of
-the delay line fires 0.62 to 0.87 ns after wl_en, plus the sae drivers. The
-sense point therefore lies before code 0. The fix is to move code 0 earlier than
-the charge sharing, for example by starting the delay line from the register
-clock rather than from wl_en, and is not made yet.
+**The search trimmed nothing.** Every read run of the first cut, at every corner
+and in both modes, passed its first pass at code 0 and calibrated to code 1. Code 0
+of the delay line fired 0.62 ns after wl_en at tt, and the sense latch was armed
+by wl_en OR a hold chain with kit-cell drivers after it, so sae came 1.1 ns after
+wl_en, long after a complete signal. The control was rewritten by hand with a
+sense latch set directly by dl_out, the delay line now starts from a light copy
+of the wl_en inverter, and a charge share from the ramp's tail shortens code 0.
+Code 0 now fires 41 to 74 ps before the pair holds 20 mV at every corner (rows
+control_code0_fast and control_code0_slow).
+
+**A balanced latch still passes code 0.** In a noiseless nominal bench the latch
+fired 40 to 75 ps before the 20 mV point and was still tipped the right way by
+the late signal, so the first pass stayed at code 0 and bl_diff at code 1 was
+only 74 mV at tt with the estimated loads. The first step was made larger by a
+load that every code but 0 switches in, so code 1 lands after the latest 100 mV
+point at every corner (0.08 to 0.24 ns later in the control bench). Early codes
+then fail only through offset and crosstalk, which the mismatch run carries.
 
 **The core3 netlist needed its pair as a cell.** signoff refuses a listed cell
 whose schematic uses a subcircuit it cannot find, so bitline_pair is a listed cell
 rather than an include of the read decks.
+
+## Drawn core3
+
+**12,565 resistors in the extraction.** Continuous substrate tap strips and fully
+contacted guard rings made the RC extraction too large for the mismatch run.
+Taps at the row ends (every cell within 12 um of one) and one contact per ring
+brought it to 1,509 resistors and about 1,000 nodes.
+
+**Write data coupled into the lines.** din_t and din_c ran on metal 4 beside the
+lines and coupled 4.8 fF into each, so a din change at the start of a read took
+most of the signal. They now run in the middle of the pair with VSS shields on
+both sides of each line and a supply track between line and data, which leaves
+1.5 fF. In the macro din only changes while clk is low, when the lines are
+equalized, but core3_sense switches it as pre falls to keep the worst case.
+
+**Moving din_t uncovered bl to pre_b.** bl alone took 3.6 fF from pre_b, so
+pre_b's edge landed on one line. The outer shield closes it. Leaving that shield
+out is the planted layout fault (tests/faults/missing_line_shield.patch).
+
+**A crossing sat beside the pre track.** bl0 and bl1 took 0.63 fF from pre
+against 0.25 fF on blb, so two latches leaned +1 to +2 mV against -6.6 mV for the
+third. A VSS track now separates them.
+
+**Short drain strap on the reference cells.** Word-line coupling was 0.27 fF on bl
+against 0.14 fF on blb, so every latch leaned -6 to -10 mV (-10.09 mV at ff).
+Carrying the strap to the array cell's 1.6 um balanced it, and the lean is now
+-0.1 to -4.4 mV.
+
+**Generator traps.** Magic's device generators drew at the wrong scale when units
+were set to microns first, and shifted the channel inside the guard ring when the
+bottom gate contact was left out. Every device is now generated before the unit
+change, and the script offsets each one by the generator's shift.
+
+**LVS short of din_b to VDD.** A gate stub from one row overlapped a supply stub
+from the row above. The channel's tracks were reordered so that nets leaving
+downward sit above nets entering from below.
+
+**Capacitor spacing.** The storage-node via island sat 0.5 um from its capacitor,
+against 1.34 um to the capacitor and 1.2 um to the plate in the rules. The cell
+rows grew from 5.0 to 6.6 um.
+
+## Retention
+
+**Retention under the worst pattern is far below the stretch target.** With each
+line at the opposite rail half of every cycle, a stored 1 leaks through its
+access device at Vgs = 0 (297 pA at sf_1v62_85C against 82 fA with the line at
+VHALF), and retention falls to 0.11 ms at sf_1v62_85C. Not fixed. An access
+device of L 1 um cut the leakage 14 times and gave 1.26 ms in a trial copy, at a
+cost in charge sharing and write speed that is not simulated yet.
