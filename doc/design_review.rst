@@ -22,10 +22,12 @@ bench that is not built yet is said so.
        rising edge. The previous row's word line started to rise for 0.8 ns and,
        at code 0, sae fired before the new din reached the write driver.
      - Blocks the main function
-     - The core registers en, we, addr and din in kit flip-flops at the rising
-       edge and raises wl_en only after the registered decode has settled. The
-       calibration logic launches the core's inputs at the falling edge. The
-       write driver is sized to flip a resolved latch.
+     - The core first registered en, we, addr and din in kit flip-flops and
+       raised wl_en after a replica of the decode. It now takes them in
+       latches that are open while clk is low, so the decode settles in the
+       low phase and wl_en is clk gated by the latched en. The calibration
+       logic launches the core's inputs at the falling edge. The write driver
+       is sized to flip a resolved latch.
      - read_fast writes and reads back adjacent rows back to back (rows 6 to 9)
        at every corner (function_typical and function_corners). The column bench
        fires sae before the write driver (row column_write_over_latch). The
@@ -67,8 +69,9 @@ bench that is not built yet is said so.
      - Risks reads in use
      - The delay line tracks the word-line path over temperature and the step
        covers the rest. The datasheet says when to recalibrate.
-     - A drift bench at 0 C and 85 C that prints the drift in steps. Not built
-       yet, so it is listed in signoff/pending.
+     - Row drift_guard (the drift bench) at every corner: calibrated at one
+       end of temperature, VDD and VPP and read at the other, at most one
+       step. It also ran at the four crossed corners (doc/crossed_corners.md).
    * - DR-7
      - One read run was 20 to 28 minutes, and the whole of CI about 400 CPU
        minutes.
@@ -152,7 +155,8 @@ Nothing was simulated for them.
      - Risks reads in use
      - The drift bench moves VDD and VPP over their ranges after trimming,
        together with temperature, and the guard step is sized for the sum.
-     - The drift bench. Not built yet, listed in signoff/pending.
+     - Row drift_guard, which moves VDD and VPP over their ranges together
+       with temperature (RV-3).
    * - SR-2
      - Retention was measured as the time until the fully shared signal falls
        to 100 mV, while calibration may leave only a part of that signal at the
@@ -170,7 +174,10 @@ Nothing was simulated for them.
      - Risks the bl_diff and access rows
      - Every full-array read takes the middle pair's extracted bl and blb
        ground capacitance and wire resistance from the same core3 netlist.
-     - Not built yet (core3 is not drawn). Listed in signoff/pending.
+     - Every read run prints the pair loads it took from the extracted core3
+       (pair_cc_ff, pair_ccp_ff, pair_cd_ff, pair_cw_ff, pair_rw_ohm and the
+       blb values). The drawn line is 41 fF of wire against the 14 fF
+       estimate.
 
 Review of the first cut
 -----------------------

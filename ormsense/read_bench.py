@@ -19,7 +19,7 @@ COSIM = {
 PERIOD_NS = {"fast": 20.0, "slow": 40.0}
 MAX_CYCLES = 420
 RESET_CYCLES = 3
-BENCH_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
+BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
 
 DIGITAL_IN = ["clk", "rst_n", "mode", "sc3", "sc2", "sc1", "sc0"] + [f"q{i}" for i in range(7, -1, -1)]
 DIGITAL_OUT = (
@@ -148,7 +148,7 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
     lines.append("")
     lines.append("* core inputs through kit buffers")
     for name, pin in zip(DIGITAL_OUT[:19], DRIVEN):
-        lines.append(f"xdrive_{pin} {name} VSS VSS VDDB VDDB {pin} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xdrive_{pin} {name} VSS VSS VDDB VDDB {pin} sky130_fd_sc_hd__buf_1")
     lines.append("")
     lines.append("* q loads of the bridge, dout pin loads")
     for bit in range(bits):
@@ -298,6 +298,16 @@ def figures(waves, vdd, start_code, target="macro", user=True):
     }
 
 
+def printed_figures(target, user):
+    """The figures a run prints, in order."""
+    if target == "core3":
+        return ["read_errors", "bl_diff_mv", "cal_code", "failed_codes", "first_pass_code"]
+    printed = ["read_errors", "user_errors", "bl_diff_mv", "access_ns", "power_mw", "cal_code", "failed_codes", "first_pass_code"]
+    if not user:
+        printed.remove("user_errors")
+    return printed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mode", choices=sorted(PERIOD_NS), required=True)
@@ -345,11 +355,7 @@ def main(argv=None):
             handle.write(f"{key} {value}\n")
         for key, value in results.items():
             handle.write(f"{key} {value}\n")
-    printed = ["read_errors", "user_errors", "bl_diff_mv", "access_ns", "power_mw", "cal_code", "failed_codes", "first_pass_code"]
-    if args.target == "core3":
-        printed = ["read_errors", "bl_diff_mv", "cal_code", "failed_codes", "first_pass_code"]
-    if not args.user:
-        printed.remove("user_errors")
+    printed = printed_figures(args.target, args.user)
     for key, value in pair_parameters(loads, args.coupling_scale).items():
         scaled = value * 1e15 if key.startswith("c") else value
         print(f"pair_{key}_{'ff' if key.startswith('c') else 'ohm'} = {scaled:.4g}")

@@ -74,3 +74,11 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VPP"):
         monkeypatch.delenv(name, raising=False)
     assert read_bench.main(["--mode", "fast"]) == 1
+
+
+@pytest.mark.parametrize("target", ["macro", "core3"])
+@pytest.mark.parametrize("user", [True, False])
+def test_printed_figures(target, user):
+    printed = read_bench.printed_figures(target, user)
+    assert {"read_errors", "bl_diff_mv", "failed_codes", "first_pass_code"} <= set(printed)
+    assert ("user_errors" in printed) == (user and target == "macro")

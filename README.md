@@ -86,14 +86,18 @@ ending at code 1 with ready, the others two verify reads (rows 15 then 0, words
 ## Setting up
 
 Two commands, from a clone on a machine of the `chip` kind (ngspice 45 with
-d_cosim and Icarus, Verilator, the sky130A PDK under `PDK_ROOT`, and `signoff`):
+d_cosim and Icarus, Verilator, Magic, Netgen, KLayout, the sky130A PDK under
+`PDK_ROOT`, and `signoff`):
 
     make main     # the whole macro calibrating and reading at tt_1v80_27C, with its figures and plot
-    make check    # unit tests, then signoff run on signoff/ormsense.toml, then the pending list
+    make check    # unit tests, then signoff run on signoff/ormsense.toml and signoff/core3.toml, then the pending list
 
 `make check` is what `.ci/run` calls. Both install the Python packages in
-requirements.txt (numpy, matplotlib, pytest) first. `make main` prints the
-figures of the read and writes build/main/read_fast_tt_1v80_27C.png.
+requirements.txt (numpy, matplotlib, pytest) first, and both draw core3 from
+layout/core3.tcl into build/layout/. `make main` prints the figures of the read
+and writes build/main/read_fast_tt_1v80_27C.png. `make crossed` runs each
+block's shortest bench at the crossed corners of sweeps/crossed.toml, outside
+CI (doc/crossed_corners.md).
 
 The project needs `signoff`, the sign-off command installed on these machines.
 It runs the benches at every corner, holds each figure to the specification and
@@ -121,9 +125,11 @@ as the largest step, made the same run several times slower.
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and the macro top (ormsense.spice) |
+| layout/ | core3 drawn in Magic (core3.tcl) and its plot |
 | rtl/ | Calibration logic (ormsense_cal.sv) |
 | benches/ | Block decks, and the co-simulated digital part of the read benches |
 | ormsense/ | Read bench, measurements and plots (Python) |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations (the macro, and the drawn core3), the locked limits and the pending list |
+| sweeps/ | Crossed-corner configurations for runs outside CI |
 | tests/ | Unit tests, their cases and the planted faults |
 | doc/ | Datasheet, design review, failures and attempts |

@@ -16,8 +16,8 @@ a trimmed delay line whose code is found at start-up by the calibration logic.
 | rst_n | in | Asynchronous reset, active low. Calibration starts after release |
 | mode | in | 1 selects fast mode, 0 slow. Synchronised; a change reruns the calibration |
 | start_code[3:0] | in | First trim code of the search, taken at reset release |
-| en, we | in | Access enable and write enable, registered at the rising clock edge |
-| addr[3:0], din[7:0] | in | Row address and write data, registered at the rising clock edge |
+| en, we | in | Access enable and write enable, taken at the rising clock edge |
+| addr[3:0], din[7:0] | in | Row address and write data, taken at the rising clock edge |
 | dout[7:0] | out | Read data, held from the read access time until the next read |
 | ready | out | Calibration done, user port live |
 | cal_code[3:0], cal_fail | out | Chosen trim code, and a flag that no usable code was found |
@@ -27,30 +27,36 @@ logic owns the core's inputs.
 
 ## Access cycle
 
-A read starts when `clk` rises with `en` high and `we` low. The core registers
-`en`, `we`, `addr` and `din`, ends the precharge, and raises the word-line enable
-once the registered row decode has settled. The selected word line and a dummy
-word line rise to VPP. The dummy word line opens a reference cell on the other
-line of the pair, whose storage node was reset to VHALF during precharge, so both
-lines carry the same load and see the same word-line coupling. The delay line
-starts with the word-line enable. When it times out, `sae` rises and `sae_b`
-falls together, the latch resolves and restores the row, and about 0.5 ns later
-the output latch opens and passes the data to `dout`. When `clk` falls the word
-line closes first, then the latch is released and the pair is equalized to
-VHALF.
+A read starts when `clk` rises with `en` high and `we` low. The core's input
+latches are open while `clk` is low and hold through the high phase, so the row,
+the write data and `we` settle during the low phase and the word-line enable is
+simply `clk` gated by the latched `en`. It rises 0.14 ns after `clk` at tt and
+0.21 ns at ss. The selected word line and a dummy word line rise to VPP. The
+dummy word line opens a reference cell on the other line of the pair, whose
+storage node was reset to VHALF during precharge, so both lines carry the same
+load and see the same word-line coupling. The delay line starts from a light
+copy of the word-line enable's driver, so it starts with the word-line path.
+When it times out, `sae` rises and `sae_b` falls together, the latch resolves
+and restores the row, and about 0.8 ns later (tt) the output latch enable `ole`
+opens the gated receivers and passes the data to `dout`. When `clk` falls the
+word line closes first, `sae` is held about 0.8 ns longer (tt) so the row is
+restored, and then the pair is equalized to VHALF.
 
-A write is the same cycle with the write driver on from the registered `din`, so
+A write is the same cycle with the write driver on from the latched `din`, so
 the bit-lines are at the rails before the word line opens. The write driver is
 strong enough to flip a latch that has already resolved, so a write lands even at
 a trim code where sae fires early.
 
-Inputs should be stable around the rising edge of `clk`. The calibration logic
-launches its own accesses at the falling edge, half a cycle ahead.
+Inputs must be stable from a setup time before the rising edge of `clk` until
+after it. Changes during the high phase are ignored until `clk` falls. The
+calibration logic launches its own accesses at the falling edge, half a cycle
+ahead.
 
 ## Calibration
 
-After reset release the logic waits 8 cycles for the delay-line bias (it settles
-within 15 ns at every corner run), then writes the pattern set. Row r holds word
+After reset release the logic waits 2 cycles for the delay-line bias (it settles
+within 15.3 ns at every corner and crossed corner run), then writes the pattern
+set. Row r holds word
 k = r >> 1, and bit i of word k is bit (i mod 3) of k, so each word sits on an
 even and an odd row and words k and 7 − k are complements:
 
@@ -71,10 +77,13 @@ overwrites the whole array with the pattern set, so user data is lost. Refresh i
 the user's job: every row must be read within the retention time.
 
 The trim is set at one temperature and supply, and the part is used over others.
-One guard step covers the drift of the delay line against the word-line path.
-The drift bench that shows this over 0 to 85 C and over the supply ranges is not
-built yet, so the safe use today is to recalibrate (toggle `mode` twice, or
-reset) after the temperature or supplies move far from those at calibration.
+The drift bench calibrates at one end of the ranges (0 C, 1.62 V, VPP 3.3 V) and
+reads at the other (85 C, 1.98 V, VPP 3.6 V), both ways. The sense point moves
+against the delay at the calibrated code by at most 0.65 of a fast step
+(sf_1v62_85C, drift bench in the final CI run, schematic), so the one guard
+step covers it and no recalibration is needed
+when temperature and supplies move within their ranges. A mode change or a reset
+recalibrates.
 
 ## Delay line
 

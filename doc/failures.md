@@ -168,6 +168,33 @@ only 74 mV at tt with the estimated loads. The first step was made larger by a
 load that every code but 0 switches in, so code 1 lands after the latest 100 mV
 point at every corner (0.08 to 0.24 ns later in the control bench). Early codes
 then fail only through offset and crosstalk, which the mismatch run carries.
+They do not fail there either: in the core3 mismatch samples run while
+designing, every sample also passed code 0, because code 0 leads the signal by
+less than one regeneration time constant of the latch. This stays open as
+trim_range_start in signoff/pending.
+
+![Row 14 read at code 0 and at the calibrated code, read_fast at ss_1v62_0C](plots/code0_ss_1v62_0C.png)
+
+The plot comes from the read_fast run at ss_1v62_0C made by `signoff sim` on
+commit 40cfb1d (schematic, with the drawn core3's extracted line loads), drawn
+by `python3 -m ormsense.plot_code0`. Row 14 holds a 1 on bl, the slowest stored
+value. At code 0 (left) sae fires 0.55 ns after clk, before the cell conducts,
+and both lines start down through the latch's nfets. The cell's late charge
+tips the latch, and bl takes until 2.7 ns to reach the rail, so the read passes
+with almost no signal at sae. At the calibrated code 1 (right) sae fires at
+1.1 ns with 100 mV across the pair.
+
+The same plot shows a fault that is not understood yet. Before sae, both lines
+of the pair rise together by 120 to 150 mV, not only the cell's line, and after
+sae the high line first falls 120 mV with its partner before the pfets pull it
+back. The lines also start from 0.80 to 0.88 V rather than VHALF (0.81 V)
+depending on the read before. After a read they equalize 50 to 90 mV above
+VHALF and settle with a time constant near 10 ns, and 20 uA still flows back
+into the VHALF source (through its 1 kOhm) when the next word line opens, so
+the precharge devices to VHALF (0.6 um low-threshold nfets) are weak at ss. Where the common charge comes from (reference-cell
+reset, coupling from the word lines, or the precharge to VHALF) is not found
+yet, and it is what makes row 14 the worst read at ss (100 to 108 mV, against
+about 240 mV for row 15).
 
 **The core3 netlist needed its pair as a cell.** signoff refuses a listed cell
 whose schematic uses a subcircuit it cannot find, so bitline_pair is a listed cell
