@@ -1,13 +1,11 @@
 """Plot of the first search read at code 0 beside the same row's read at the calibrated code."""
-import os
-import sys
-
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure, rawfile  # noqa: E402
+from . import measure  # noqa: E402
+from .plot_read import load, run, save  # noqa: E402
 
 
 def access_of_row(t, get, vdd, row, before=None, after=None):
@@ -25,13 +23,7 @@ def access_of_row(t, get, vdd, row, before=None, after=None):
 
 
 def plot(run_folder, output, row=14, bit=0):
-    waves = rawfile.read_raw(os.path.join(run_folder, "read.raw"))
-    t = waves["time"]
-    get = lambda name: rawfile.vector(waves, name)
-    vdd = float(max(get("vdd")))
-    ready = measure.crossings(t, get("ready"), vdd / 2, rising=True)
-    if ready.size == 0:
-        raise SystemExit("ready never rose in this run")
+    t, get, vdd, ready = load(run_folder)
     reads = [
         ("first search read, code 0", access_of_row(t, get, vdd, row, before=ready[0])),
         ("verify read, calibrated code", access_of_row(t, get, vdd, row, after=ready[0])),
@@ -49,12 +41,8 @@ def plot(run_folder, output, row=14, bit=0):
         axis.set_xlabel("time after clk (ns)")
     axes[0].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    figure.savefig(output, dpi=80)
+    save(figure, output, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m ormsense.plot_code0 RUN_FOLDER OUTPUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    run(plot, "plot_code0")

@@ -10,7 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import measure, rawfile  # noqa: E402
 
 
-def plot(run_folder, output):
+def load(run_folder):
+    """Time, a vector getter, the supply and the time ready rose, of one read run."""
     waves = rawfile.read_raw(os.path.join(run_folder, "read.raw"))
     t = waves["time"]
     get = lambda name: rawfile.vector(waves, name)
@@ -18,6 +19,11 @@ def plot(run_folder, output):
     ready = measure.crossings(t, get("ready"), vdd / 2, rising=True)
     if ready.size == 0:
         raise SystemExit("ready never rose in this run")
+    return t, get, vdd, ready
+
+
+def plot(run_folder, output):
+    t, get, vdd, ready = load(run_folder)
     edges = measure.crossings(t, get("clk"), vdd / 2, rising=True, start=ready[0])
     if edges.size < 4:
         raise SystemExit("too few accesses after ready")
@@ -48,12 +54,20 @@ def plot(run_folder, output):
     axes[2].set_ylabel("V")
     axes[2].legend(loc="upper right", fontsize=8)
 
+    save(figure, output, dpi=90)
+
+
+def save(figure, output, dpi):
     figure.tight_layout()
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=dpi)
+
+
+def run(plot_function, module):
+    if len(sys.argv) != 3:
+        raise SystemExit(f"usage: python3 -m ormsense.{module} RUN_FOLDER OUTPUT.png")
+    plot_function(sys.argv[1], sys.argv[2])
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m ormsense.plot_read RUN_FOLDER OUTPUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    run(plot, "plot_read")
