@@ -42,46 +42,78 @@ the access cycle and the calibration in full.
 
 ## Results
 
-All figures below come from the schematic: hand-written netlists with estimated
-wire loads and estimated Cc and Cd. No layout is drawn yet, and the model is not
-built yet. They were printed by one whole `signoff run signoff/ormsense.toml` of
-this tree, made while designing, and CI prints them again on every landing.
+The figures below were printed by the CI run of commit 07c9877 (`.ci/run` on a
+clean clone, both sign-off configurations). The macro's figures come from the
+schematic with the drawn core3's extracted loads: every read run takes the
+middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
+core3 that signoff hands it, and the ten mismatch samples simulate the extracted
+core3 itself. core3's own rows are extracted. The model is not built yet.
 
-| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | cal_code |
-|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 326 | 2.96 | 0.388 | 1 |
-| read_fast, ss_1v62_0C | 0 | 0 | 192 | 4.28 | 0.278 | 1 |
-| read_fast, ff_1v98_0C | 0 | 0 | 317 | 2.18 | 0.683 | 1 |
-| read_fast, sf_1v62_85C | 0 | 0 | 293 | 3.70 | 0.316 | 1 |
-| read_fast, fs_1v98_0C | 0 | 0 | 323 | 2.42 | 0.604 | 1 |
-| read_slow, tt_1v80_27C | 0 | 0 | 332 | 3.32 | 0.244 | 1 |
-| read_slow, ss_1v62_0C | 0 | 0 | 327 | 4.76 | 0.154 | 1 |
-| read_slow, ff_1v98_0C | 0 | 0 | 320 | 2.49 | 0.514 | 1 |
-| read_slow, sf_1v62_85C | 0 | 0 | 295 | 4.16 | 0.187 | 1 |
-| read_slow, fs_1v98_0C | 0 | 0 | 358 | 2.72 | 0.439 | 1 |
-| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 | 0 | 182 | 4.27 | 0.279 | 1 |
+| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | cal_code | failed_codes |
+|---|---|---|---|---|---|---|---|
+| read_fast, tt_1v80_27C | 0 | 0 | 186 | 1.99 | 0.320 | 1 | 0 |
+| read_fast, ss_1v62_0C | 0 | 0 | 108 | 2.78 | 0.262 | 1 | 0 |
+| read_fast, ff_1v98_0C | 0 | 0 | 198 | 1.51 | 0.404 | 1 | 0 |
+| read_fast, sf_1v62_85C | 0 | 0 | 189 | 2.49 | 0.281 | 1 | 0 |
+| read_fast, fs_1v98_0C | 0 | 0 | 150 | 1.63 | 0.383 | 1 | 0 |
+| read_slow, tt_1v80_27C | 0 |  | 217 | 2.22 | 0.188 | 1 | 0 |
+| read_slow, ss_1v62_0C | 0 |  | 224 | 3.01 | 0.150 | 1 | 0 |
+| read_slow, ff_1v98_0C | 0 |  | 212 | 1.77 | 0.243 | 1 | 0 |
+| read_slow, sf_1v62_85C | 0 |  | 201 | 2.79 | 0.163 | 1 | 0 |
+| read_slow, fs_1v98_0C | 0 |  | 209 | 1.84 | 0.227 | 1 | 0 |
+| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 103 | 2.79 | 0.264 | 1 | 0 |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
-(slow), and at most 0.6 mW in fast mode at tt_1v80_27C. The power at ff and fs is
-above 0.6 mW, and the specification holds power at the typical corner only.
-Every run passed the search at code 0 and calibrated to code 1 (see Known limits
-in the datasheet).
+(slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
+search at code 0 and calibrated to code 1. Code 0 fires before the pair holds
+20 mV at every corner, but a latch fired that little ahead of the signal is
+still tipped the right way by it, even with mismatch, so the trim does not yet
+find a sense point (trim_range_start in signoff/pending). The larger first step
+keeps the differential at code 1 above 100 mV, with the least margin at
+ss_1v62_0C.
+
+| core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | cal_code | failed_codes |
+|---|---|---|---|---|
+| 1 | 0 | 200 | 1 | 0 |
+| 2 | 0 | 195 | 1 | 0 |
+| 3 | 0 | 198 | 1 | 0 |
+| 4 | 0 | 190 | 1 | 0 |
+| 5 | 0 | 200 | 1 | 0 |
+| 6 | 0 | 196 | 1 | 0 |
+| 7 | 0 | 219 | 1 | 0 |
+| 8 | 0 | 193 | 1 | 0 |
+| 9 | 0 | 192 | 1 | 0 |
+| 10 | 0 | 209 | 1 | 0 |
 
 | Other figure | Value | Limit | Run |
 |---|---|---|---|
-| Wrong bits on core3, 10 mismatch samples, each calibrated | 0 in each | 0 | core_mismatch, tt_1v80_27C, schematic |
-| Latch offset sigma, 30 samples | 7.7 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
-| Retention at 85 C, decay of the stored level only | 168 to 228 ms | at least 1 ms (stretch) | retention, every corner at 85 C, schematic |
-| Fast trim step, least | 0.187 ns (tt), 0.229 ns (ss) | at least 0.16 ns | delay_line, schematic |
+| Latch offset sigma, 30 samples | 7.69 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
+| Retention at 85 C under the worst pattern | 0.11 to 7.48 ms | at least 1 ms (stretch) | retention, every corner at 85 C, schematic |
+| Fast trim step, least | 0.236 ns (tt_1v80_27C) | at least 0.16 ns | delay_line, schematic |
+| Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.65 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
+| Code 0's sae before the pair holds 20 mV, fast range | 57 ps least (ff_1v98_0C) | at least 0 | control, schematic |
+| Idle current, clock stopped / running | 37.4 / 47.1 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
+| Output receiver current with the lines at VHALF | 0.77 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
+| Highest word line while VDD and VPP ramp, either order | 0.196 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
+| core3 bit-line differential at sense enable 1 ns after the word line | 116 mV least (ss_1v62_0C) | at least 100 mV | core3_sense, extracted |
+| core3 latch lean with no signal | -4.41 to -0.10 mV | within 10 mV | core3_sense, extracted |
+| core3 sae to half-rail differential, slowest | 1.06 ns | at most 1.3 ns | core3_sense, extracted |
 
-signoff/pending lists what is not met or not built yet.
+signoff/pending lists what is not met or not built yet. doc/crossed_corners.md
+has each block's shortest bench at four crossed corners.
 
 ![read_fast at tt_1v80_27C](doc/plots/read_fast_tt_1v80_27C.png)
 
 The plot is generated by `python3 -m ormsense.plot_read` from the read_fast run
-at tt_1v80_27C of that sign-off run (schematic). The top panel shows the search
-ending at code 1 with ready, the others two verify reads (rows 15 then 0, words
-0xFF and 0x00) with their word lines, sae, bit-lines and dout0.
+at tt_1v80_27C of that CI run. The top panel shows the search ending at code 1
+with ready, the others two verify reads (rows 15 then 0, words 0xFF and 0x00)
+with their word lines, sae, bit-lines and dout0.
+
+![core3 as drawn](doc/plots/core3.png)
+
+core3 as drawn by layout/core3.tcl, plotted by `klayout -zz -r
+layout/plot_core3.py`: the 48 cells and six reference cells on the left, then
+precharge, write drivers and the three latches.
 
 ## Setting up
 
@@ -106,19 +138,45 @@ means that all that failed is listed in signoff/pending.
 
 ## Simulation time
 
-The first whole read_fast run at tt_1v80_27C took 1,279 s of CPU time (21.5
-minutes on one otherwise idle core) for 1,703 transistors, 10,157 circuit
-equations and 23,615 time points over 1.51 us of simulated time (76 clock cycles:
-reset, settle wait, pattern write, one search pass, 20 verify reads and four user
-words). The read benches therefore take `minutes = 45`. With eight runs at once
-on 8 cores each read run took 1,860 to 2,010 s (1,711 transistors after the
-sense-hold chain grew), and a core3 mismatch sample about as long, because the
-control block's kit cells are a third of the devices. A whole sign-off took about
-90 minutes on 8 cores, over the 30-minute aim and inside CI's 120 minutes.
+CI may run on a machine with 2 cores and has 120 minutes, so the whole
+`.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
+07c9877 took 203 CPU minutes on 8 cores (28 minutes of wall time),
+measured by `/usr/bin/time` around `bash .ci/run`; `.ci/run` also prints its
+own `times` at the end. That is over the 200-minute budget by 3 minutes, and stays listed as ci_cpu in signoff/pending.
 
-Each run sets one ngspice thread, the KLU solver and a 0.5 ns largest step (the
-integrator refines every edge below that). A 20 ps step, which ngspice also takes
-as the largest step, made the same run several times slower.
+| Bench | Runs | CPU a run | CPU in all | Budget |
+|---|---|---|---|---|
+| read_fast | 5 | 7.4 to 7.7 min | 38 min | 35 min |
+| read_slow | 5 | 6.6 to 7.1 min | 34 min | 31 min |
+| read_coupled | 1 | 6.5 to 6.5 min | 7 min | 7 min |
+| core_mismatch | 10 | 7.1 to 7.5 min | 73 min | 65 min |
+| control | 5 | 1.8 min | 9 min | 9 min |
+| delay_line | 5 | 1.6 min | 8 min | 8 min |
+| drift | 5 | 1.1 min | 5 min | 5 min |
+| wordline | 5 | 1.3 min | 6 min | 6 min |
+| column | 5 | 1.0 min | 5 min | 5 min |
+| retention | 5 | 1.1 min | 5 min | 5 min |
+| idle | 5 | 0.6 min | 3 min | 3 min |
+| power_up | 5 | 0.6 min | 3 min | 3 min |
+| out_latch | 5 | 0.2 min | 1 min | 1 min |
+| core3_sense | 5 | 2.4 min | 12 min | 11 min |
+| latch_offset (30 samples), the faults (column and core3_sense at 5 corners each), the layout, its checks and the unit tests | | not timed apart | | 6 min |
+| Whole .ci/run | | | 203 min | 200 min |
+
+The read runs' CPU is ngspice's analysis time from their logs in that CI run.
+The block decks print no timing, so their CPU is the user time of one `signoff
+sim` at tt_1v80_27C while designing, times their corners.
+
+A read run is now 1,035 transistors in the macro and 114 in the bench's
+kit drivers and pin loads, against 1,711 and 152 in the first cut: the control
+(164 transistors, was 614 in kit cells) and the output latches (14 a bit, was
+46) are hand-written. It covers 16,000 to 17,000 time points over 68 to 70
+cycles (reset, a two-cycle settle wait, the pattern write, one search pass and
+the 20 verify reads, with four user words in read_fast only). Each run sets one
+ngspice thread, the KLU solver and a 2 ns largest step. On one read run at tt
+the 2 ns step kept every figure within 0.1% of the 0.5 ns step and saved 6% of
+the iterations. A 20 ps step, which ngspice also takes as the largest step,
+made the same run several times slower.
 
 ## Layout of the repository
 

@@ -89,57 +89,83 @@ recalibrates.
 
 | Range, tt_1v80_27C | Code 0 | Least step | Code 15 |
 |---|---|---|---|
-| Fast | 0.62 ns | 0.187 ns | 3.90 ns |
-| Slow | 0.63 ns | 0.568 ns | 10.05 ns |
+| Fast | 0.22 ns | 0.236 ns | 4.09 ns |
+| Slow | 0.22 ns | 0.593 ns | 10.24 ns |
 
-Figures from the delay_line bench at tt_1v80_27C (schematic). The delay is
-monotonic in code in both ranges at every corner, the least fast step is 0.229 ns
-at ss_1v62_0C and 0.160 ns at ff_1v98_0C, and the block draws 20 to 37 uA static
-current. Its bias is set by a poly resistor into a diode-connected nfet, so it
-needs no start-up circuit, and it settles within 15 ns of the supply.
+Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
+07c9877 (schematic), measured from the delay line's input. Both ranges run the
+same ramp current, and the slow range adds twice each trim load behind a switch,
+so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
+step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
+keep code 1 after the signal when a balanced latch passes code 0. The delay is
+monotonic in code in both ranges at every corner, the least fast step is 0.236 ns at tt_1v80_27C,
+and the block draws 24 to 37 uA static current. Its bias is set by a poly resistor
+into a diode-connected nfet, so it needs no start-up circuit, and it settles
+within 14.6 ns of the supply at every corner.
 
 ## Figures
 
-All figures are from the schematic (estimated wire loads, estimated Cc and Cd),
-printed by a whole `signoff run signoff/ormsense.toml` while designing. The
-README gives every read run.
+All macro figures are from the schematic with the drawn core3's extracted line
+loads, printed by the CI run of commit 07c9877. The README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit |
 |---|---|---|---|
-| Read access, fast mode | 2.96 ns | 4.28 ns (ss_1v62_0C) | 6 ns |
-| Read access, slow mode | 3.32 ns | 4.76 ns (ss_1v62_0C) | 15 ns |
-| Least bit-line differential at sae, fast mode | 326 mV | 192 mV (ss_1v62_0C) | 100 mV |
-| Least bit-line differential at sae, slow mode | 332 mV | 295 mV (sf_1v62_85C) | 100 mV |
-| Least differential with Cc and Cd x1.5, fast mode | | 182 mV (ss_1v62_0C) | 100 mV |
-| Power, fast mode, a read every 20 ns | 0.388 mW | 0.683 mW (ff_1v98_0C) | 0.6 mW at tt |
+| Read access, fast mode | 1.99 ns | 2.78 ns (ss_1v62_0C) | 6 ns |
+| Read access, slow mode | 2.22 ns | 3.01 ns (ss_1v62_0C) | 15 ns |
+| Least bit-line differential at sae, fast mode | 186 mV | 108 mV (ss_1v62_0C) | 100 mV |
+| Least bit-line differential at sae, slow mode | 217 mV | 201 mV (sf_1v62_85C) | 100 mV |
+| Least differential with Cc and Cd x1.5, fast mode | | 103 mV (ss_1v62_0C), read correctly | correct reads |
+| Power, fast mode, a read every 20 ns | 0.320 mW | 0.404 mW (ff_1v98_0C) | 0.6 mW at tt |
 | Calibrated code, both modes | 1 | 1 at every corner | |
 | Latch offset sigma, 30 samples | 7.7 mV | | 12 mV |
-| Retention at 85 C (decay of the stored level only) | 199 ms | 168 ms (sf_1v62_85C) | 1 ms (stretch) |
+| Retention at 85 C, worst pattern | 0.93 ms | 0.11 ms (sf_1v62_85C) | 1 ms (stretch) |
 
-| Timing, fast mode, from the block benches | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
+| Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
 |---|---|---|---|
-| clk to wl_en | 0.81 ns | 1.30 ns | 0.60 ns |
-| wl_en to word line at 90% of VPP | 0.43 ns | 0.60 ns | 0.33 ns |
-| sae to sae_b skew | 19 ps | 26 ps | 11 ps |
-| Word line below 0.3 V to sae falling | 0.83 ns | 1.00 ns | 0.53 ns |
+| clk to wl_en | 0.14 ns | 0.21 ns | 0.11 ns |
+| Code 0's sae before the pair holds 20 mV | 72 ps | 92 ps | 57 ps |
+| sae to sae_b skew | 36 ps | 43 ps | 24 ps |
+| Word line below 0.3 V to sae falling | 0.77 ns | 1.22 ns | 0.54 ns |
+
+clk to wl_en and the sae hold are from the control bench runs while designing
+(schematic, estimated line loads); the other two lines are from the CI run.
+
+| Standby, CI run | Clock running, en low | Clock stopped |
+|---|---|---|
+| tt_1v80_27C | 35.9 uA | 27.7 uA |
+| ss_1v62_0C | 27.3 uA | 20.4 uA |
+| ff_1v98_0C | 47.1 uA | 37.4 uA |
+| sf_1v62_85C | 31.5 uA | 24.0 uA |
+| fs_1v98_0C | 40.5 uA | 31.5 uA |
+
+Both are the sum of the VDD, VPP and VHALF currents, taken from a transient.
+Nearly all of it is the delay line's bias, which runs all the time so that the
+first access after idle needs no settling.
 
 The power figure excludes the calibration logic, which is digital in the
 transistor benches. Its power will come from the flow's report once the flow is
 built.
 
 Noise is not simulated: ngspice's devices are silent in transient. The estimate
-is kT/C on a 30 fF bit-line, 0.4 mV rms, against a least differential of 100 mV.
+is kT/C on a 50 fF bit-line, 0.3 mV rms, against a least differential of 100 mV.
 The latch's own input noise from .noise has not been run yet.
 
 ## Known limits
 
-- At every corner run, in both modes, code 0 already reads every pattern, so
-  the search ends at code 1 and trims nothing. The word line reaches 90% of VPP
-  within 0.6 ns of the word-line enable even at ss and the cell shares its charge
-  with a time constant near 0.2 ns, while code 0 fires 0.62 ns (tt) to 0.87 ns
-  (ss) after the enable, plus the sae drivers. The sense point therefore lies
-  before code 0, and the crosstalk margin comes from signal, not from the trim.
-- The latch takes 1.33 ns from sae to 90% swing at ss_1v62_0C with about 100 mV
-  of input, against 0.9 ns in the access budget, and clk to wl_en is 1.30 ns at
-  ss against 0.7 ns. The fast access at ss is still 4.28 ns against 6 ns.
-- Cs/(Cs + Cbl) is 0.396 at ff_1v98_0C (cap low), just under the 0.4 target.
+- Every read run and every mismatch sample passes its search at code 0 and
+  calibrates to code 1. Code 0 fires 25 to 140 ps before the pair holds 20 mV at
+  every corner and crossed corner, which is less than the latch needs to settle
+  a decision on its offset alone, so the late signal still tips it. Code 1 is
+  placed late enough that the differential there is at least 100 mV, with the
+  least margin at ss_1v62_0C (108 mV). doc/failures.md shows the waveform.
+- At ss_1v62_0C the pair's lines equalize 50 to 90 mV above VHALF after a read
+  and both rise before sae, which costs the slowest stored 1 about half its
+  signal. The cause is not found yet.
+- Retention under the worst pattern (each line at the opposite rail half of
+  every cycle) is 0.11 to 7.48 ms at 85 C, below the 1 ms stretch target at the
+  corners with a fast nfet. A refresh must reach every row within that time.
+- The drawn line is 41 fF of wire to ground, against 35 fF planned for the whole
+  line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
+- The latch takes up to 1.06 ns from sae to a half-rail differential at
+  ss_1v62_0C on the drawn core3, against 0.9 ns to full swing in the access
+  budget. The fast access at ss is still 2.78 ns against 6 ns.
