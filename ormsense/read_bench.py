@@ -344,7 +344,7 @@ def main(argv=None):
     except netlist.NetlistError as error:
         print(f"read bench failed: {error}", file=sys.stderr)
         return 1
-    for key, pattern in (("cpu_s", r"Total CPU time.*=\s*([0-9.eE+-]+)"), ("points", r"Transient timepoints\s*=\s*([0-9]+)")):
+    for key, pattern in (("analysis_s", r"Total analysis time.*=\s*([0-9.eE+-]+)"), ("points", r"Transient timepoints\s*=\s*([0-9]+)")):
         match = re.search(pattern, log)
         if match:
             stats[key] = match.group(1)
@@ -359,7 +359,7 @@ def main(argv=None):
     for key, value in pair_parameters(loads, args.coupling_scale).items():
         scaled = value * 1e15 if key.startswith("c") else value
         print(f"pair_{key}_{'ff' if key.startswith('c') else 'ohm'} = {scaled:.4g}")
-    for key in ("transistors", "points", "cpu_s"):
+    for key in ("transistors", "points", "analysis_s"):
         if key in stats:
             print(f"{key} = {stats[key]}")
     for key in printed:
