@@ -266,3 +266,18 @@ output latch and the read benches, and brought the drawn core3.
      - Rows core3_lean_0 to 2 and core3_sense_time_0 to 2 in
        signoff/core3.toml at every corner, and the planted layout fault
        missing_line_shield, which core3_lean_1 catches.
+   * - RV-8
+     - With code 0 before the 20 mV point, every mismatch sample still passed
+       code 0, so the search rejects no code. A latch on the lines with the
+       cell attached cannot decide on its offset once the cell conducts: an
+       offset of 25 mV only won with sae 0.71 ns before the 20 mV point at
+       tt_1v80_27C, before the clock edge that starts the access, and never at
+       ss_1v62_0C.
+     - Blocks the technique
+     - None in this revision. A latch cut off from its lines at sae has a sense
+       point at the signal at tt, but needs its own timing, restore and a new
+       core3 drawing. The first step's extra load keeps code 1 after the
+       latest 100 mV point, and the bl_diff rows hold the read.
+     - ``make sense-lead`` (doc/attempts/trim_range_start.md, three recorded
+       attempts), trim_range_start in signoff/pending, and bl_diff_fast,
+       bl_diff_slow and reads_mismatch at the calibrated code.

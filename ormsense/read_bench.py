@@ -18,7 +18,7 @@ COSIM = {
 }
 PERIOD_NS = {"fast": 20.0, "slow": 40.0}
 MAX_CYCLES = 420
-RESET_CYCLES = 3
+RESET_CYCLES = 2
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__inv_1"]
 
 DIGITAL_IN = ["clk", "rst_n", "mode", "sc3", "sc2", "sc1", "sc0"] + [f"q{i}" for i in range(7, -1, -1)]
@@ -192,8 +192,11 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
 
 
 def run_ngspice(directory, deck):
+    # The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit.
+    # At 2 every figure of a read run stayed within 1.1% of 1 with a quarter fewer points;
+    # at 3 the access time moved 2.3%.
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+        handle.write("set num_threads=1\nset xtrtol=2\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
     with open(os.path.join(directory, "read.cir"), "w") as handle:
         handle.write(deck)
     raw = os.path.join(directory, "read.raw")

@@ -66,11 +66,13 @@ core3 itself. core3's own rows are extracted. The model is not built yet.
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
 search at code 0 and calibrated to code 1. Code 0 fires before the pair holds
-20 mV at every corner, but a latch fired that little ahead of the signal is
-still tipped the right way by it, even with mismatch, so the trim does not yet
-find a sense point (trim_range_start in signoff/pending). The larger first step
-keeps the differential at code 1 above 100 mV, with the least margin at
-ss_1v62_0C.
+20 mV at every corner, but the latch sits on the lines with the cell attached,
+and the cell's charge overrides a latch that has only started to resolve. An
+offset decides a read only when sae fires 0.71 ns or more before the 20 mV
+point, before the access starts, so the search rejects no code
+(trim_range_start in signoff/pending, three attempts in
+doc/attempts/trim_range_start.md). The larger first step keeps the
+differential at code 1 above 100 mV, with the least margin at ss_1v62_0C.
 
 | core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | cal_code | failed_codes |
 |---|---|---|---|---|

@@ -153,11 +153,14 @@ The latch's own input noise from .noise has not been run yet.
 ## Known limits
 
 - Every read run and every mismatch sample passes its search at code 0 and
-  calibrates to code 1. Code 0 fires 25 to 140 ps before the pair holds 20 mV at
-  every corner and crossed corner, which is less than the latch needs to settle
-  a decision on its offset alone, so the late signal still tips it. Code 1 is
-  placed late enough that the differential there is at least 100 mV, with the
-  least margin at ss_1v62_0C (108 mV). doc/failures.md shows the waveform.
+  calibrates to code 1, so the search rejects no code. The latch sits on the
+  lines with the cell attached, and the cell's charge overrides a latch that
+  has only started to resolve, so an offset decides a read only when sae fires
+  0.71 ns or more before the pair holds 20 mV (tt_1v80_27C, `make sense-lead`,
+  schematic), which is before the access starts. Code 1 is placed late enough
+  that the differential there is at least 100 mV, with the least margin at
+  ss_1v62_0C (108 mV). doc/attempts/trim_range_start.md gives the three
+  attempts, and doc/failures.md the waveform.
 - At ss_1v62_0C the pair's lines equalize 50 to 90 mV above VHALF after a read
   and both rise before sae, which costs the slowest stored 1 about half its
   signal. The cause is not found yet.

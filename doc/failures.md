@@ -168,9 +168,13 @@ only 74 mV at tt with the estimated loads. The first step was made larger by a
 load that every code but 0 switches in, so code 1 lands after the latest 100 mV
 point at every corner (0.08 to 0.24 ns later in the control bench). Early codes
 then fail only through offset and crosstalk, which the mismatch run carries.
-They do not fail there either: in the core3 mismatch samples run while
-designing, every sample also passed code 0, because code 0 leads the signal by
-less than one regeneration time constant of the latch. This stays open as
+They do not fail there either: in the core3 mismatch samples every sample
+also passed code 0. `make sense-lead` shows why. With the cell still attached,
+its charge overrides a half-resolved latch, so an offset of 15 or 25 mV only
+decides a read when sae fires 0.71 ns or more before the 20 mV point at
+tt_1v80_27C, and never at ss_1v62_0C. That is before the clock edge that starts
+the access, so no start of the delay line can reach it. Three attempts are
+recorded in doc/attempts/trim_range_start.md, and the item stays open as
 trim_range_start in signoff/pending.
 
 ![Row 14 read at code 0 and at the calibrated code, read_fast at ss_1v62_0C](plots/code0_ss_1v62_0C.png)
