@@ -13,7 +13,7 @@ rhalf vhalf_in vhalf 1k
 * column
 xpair bl blb vhalf vhalf wl0 wl1 wl2 0 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn rsnb vss bitline_pair
 * blb to the next pair's line, the extracted value in bitline_pair
-ccright blb vhalf 0.63f
+ccright blb vhalf 0.62f
 xpre bl blb rsn rsnb pre wde din vhalf vdd vss precharge
 xsa bl blb sae sae_b vdd vss sense_amp
 

@@ -281,3 +281,14 @@ output latch and the read benches, and brought the drawn core3.
      - ``make sense-lead`` (doc/attempts/trim_range_start.md, three recorded
        attempts), trim_range_start in signoff/pending, and bl_diff_fast,
        bl_diff_slow and reads_mismatch at the calibrated code.
+   * - RV-9
+     - At ss_1v62_0C the precharge and reference-reset nfets pull a node down
+       to VHALF with their source at VHALF and pass about 1 uA. A reference
+       cell left at VDD reached only 1.17 V before its next read, the pair
+       started reads up to 70 mV high, and row 14 held 108 mV at sae against
+       244 mV for row 15.
+     - Risks the 100 mV row at ss
+     - Low-threshold pfets on pre_b beside the precharge and reference-reset
+       nfets, drawn in core3.
+     - bl_diff_fast and bl_diff_slow at ss_1v62_0C, core3_sense (lean and
+       bl_diff_core3) and column_lean at every corner.

@@ -32,6 +32,7 @@ set storage_fb [cellname list property $storage FIXED_BBOX]
 
 mosfet rs   sky130_fd_pr__nfet_01v8_lvt 0.84 0.15 1
 mosfet rd   sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1
+mosfet rp   sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1
 mosfet eqp  sky130_fd_pr__pfet_01v8_lvt 1    0.35 1
 mosfet eqn  sky130_fd_pr__nfet_01v8_lvt 1    0.15 1
 mosfet pc   sky130_fd_pr__nfet_01v8_lvt 0.6  0.15 1
@@ -204,7 +205,8 @@ rect metal3 $left_edge [expr {$array_base + 0.2}] -0.7 [expr {$array_top - 0.6}]
 set periphery {
     {up   {{xrs_bl rs -1.2 {VHALF rsn} pre} {xrs_blb rs 1.2 {rsnb VHALF} pre}}}
     {up   {{xrd_bl rd -1.2 {rsn rsn} pre_b} {xrd_blb rd 1.2 {rsnb rsnb} pre_b}}}
-    {up   {{xeq_p eqp 0 {bl blb} pre_b}}}
+    {up   {{xrp_bl rp -1.2 {VHALF rsn} pre_b} {xrp_blb rp 1.2 {rsnb VHALF} pre_b}}}
+    {up   {{xpp_bl eqp -2.5 {VHALF bl} pre_b} {xeq_p eqp 0 {bl blb} pre_b} {xpp_blb eqp 2.5 {blb VHALF} pre_b}}}
     {up   {{xpc_bl pc -2.2 {VHALF bl} pre} {xeq_n eqn 0 {bl blb} pre} {xpc_blb pc 2.2 {blb VHALF} pre}}}
     {up   {{xwg_bl_n wgn -2.5 {din_t bl} wde} {xwg_blb_n wgn 2.5 {blb din_c} wde}}}
     {up   {{xwg_bl_p wgp -2.5 {din_t bl} wde_b} {xwg_blb_p wgp 2.5 {blb din_c} wde_b}}}
@@ -226,7 +228,8 @@ set channels {
     {stack VHALF pre}
     {rsn|rsnb VHALF VSS pre_b}
     {rsn|rsnb VSS pre_b}
-    {bl blb VDD pre}
+    {rsn|rsnb VHALF VDD pre_b}
+    {bl blb VDD VHALF pre}
     {bl blb VHALF VSS wde}
     {bl|blb VSS din_t|din_c wde_b}
     {bl|blb VDD din_t|din_c cross_blb cross_bl}
@@ -358,7 +361,7 @@ foreach row $periphery {
             patch metal1 $contact_x $ring_y 0.29 0.23
             set gate_net $gate
             if {$gate eq "din"} { set gate_net din$pair }
-            if {$gate_channel == 6 || $gate_channel == 10} {
+            if {$gate_channel == 7 || $gate_channel == 11} {
                 if {$gate eq "blb"} { set gate_net cross_blb }
                 if {$gate eq "bl"} { set gate_net cross_bl }
             }
@@ -447,9 +450,9 @@ foreach centre $centres {
     foreach offset $shields {
         set x [expr {$centre + $offset}]
         set top_y [expr {[track_y 0 stack] + 0.19}]
-        set bottom_y [expr {[track_y 10 VSS] - 0.19}]
+        set bottom_y [expr {[track_y 11 VSS] - 0.19}]
         rect metal4 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $top_y
-        foreach channel {1 10} {
+        foreach channel {1 11} {
             via3 $x [track_y $channel VSS]
             use VSS $channel $x
         }

@@ -6,7 +6,7 @@
 * drawn core3 as `signoff extract` gave it at tt, rounded, so that the block benches see the
 * drawn lines. The read benches pass the values of the netlist that signoff hands them.
 .subckt bitline_pair bl blb xl xr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn rsnb VSS
-+ cc=0.63f ccp=3.77f cd=0.153f cw=41.4f rw=450 cwb=41.2f rwb=450
++ cc=0.62f ccp=3.77f cd=0.153f cw=43.5f rw=450 cwb=43.2f rwb=450
 
 * wire, four segments from the sense-amplifier end
 rw_bl1 bl bl_1 {rw/4}

@@ -2,7 +2,7 @@
 
 .subckt ormsense clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0 fast
 + q7 q6 q5 q4 q3 q2 q1 q0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ VDD VPP VHALF VSS cc=0.63f ccp=3.77f cd=0.153f cw=41.4f rw=450 cwb=41.2f rwb=450
++ VDD VPP VHALF VSS cc=0.62f ccp=3.77f cd=0.153f cw=43.5f rw=450 cwb=43.2f rwb=450
 
 * control and input registers
 xcontrol clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out ra3 ra2 ra1 ra0

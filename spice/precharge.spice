@@ -21,10 +21,18 @@ xeq_p bl pre_b blb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge to VHALF
+* An nfet alone pulls a line up to VHALF but hardly down to it, because its source then
+* sits at VHALF. At ss_1v62_0C it passes 0.7 uA with the line 50 mV high, yet it feeds the
+* low line hard while the equalizer works, and the pair started the next read up to 70 mV
+* high. The pfets on pre_b return that charge.
 xpc_bl bl pre VHALF VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
 + ad=0.174 as=0.174 pd=1.78 ps=1.78
 xpc_blb blb pre VHALF VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
 + ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpp_bl bl pre_b VHALF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp_blb blb pre_b VHALF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference cells to VHALF
 * Each reset device carries a half-size dummy on pre_b, which takes back the channel charge
@@ -37,6 +45,13 @@ xrs_blb rsnb pre VHALF VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
 xrd_bl rsn pre_b rsn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd_blb rsnb pre_b rsnb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A reference cell left at VDD by a read fell only to 1.17 V through the nfet in one
+* precharge at ss_1v62_0C, and took 95 mV off the next stored 1 that used it. The pfets
+* bring it to VHALF, and at this size their edge roughly balances the nfet's.
+xrp_bl rsn pre_b VHALF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp_blb rsnb pre_b VHALF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * write data, true and complement

@@ -198,13 +198,34 @@ into the VHALF source (through its 1 kOhm) when the next word line opens, so
 the precharge devices to VHALF (0.6 um low-threshold nfets) are weak at ss. Where the common charge comes from (reference-cell
 reset, coupling from the word lines, or the precharge to VHALF) is not found
 yet, and it is what makes row 14 the worst read at ss (100 to 108 mV, against
-about 240 mV for row 15).
+about 240 mV for row 15). The next two notes give the cause and the fix.
+
+**Reference cells not reset at ss.** The reset nfets pull a reference cell down
+to VHALF with their source at VHALF, so at ss_1v62_0C they pass only about
+1.5 uA. A reference cell left at VDD by a read fell only to 1.17 V in one
+precharge, and row 14, the next stored 1 to use it, lost 95 mV (109 mV at sae
+against 244 mV for row 15). A W 0.42 low-threshold pfet on pre_b beside each
+reset nfet now brings the cell to VHALF, and row 14 reads 202 mV in a macro
+deck run while designing at ss (schematic with the drawn core3's line loads).
+
+**Pair precharged 50 to 70 mV high at ss.** While the pair equalized, the
+precharge nfet fed the low line 38 uA from VHALF and the high line returned
+only 0.4 uA, for the same reason. VHALF dipped 70 mV, the pair gained charge,
+and it drained back with a time constant near 10 ns. W 1 low-threshold pfets
+on pre_b from each line to VHALF return the charge, and the lines start each
+read within 16 mV of VHALF. read_fast at ss_1v62_0C (`signoff sim`, schematic)
+then gave a least bl_diff of 194 mV, against 108 mV, with access 37 ps longer
+because the latch now starts from VHALF.
 
 **The core3 netlist needed its pair as a cell.** signoff refuses a listed cell
 whose schematic uses a subcircuit it cannot find, so bitline_pair is a listed cell
 rather than an include of the read decks.
 
 ## Drawn core3
+
+**Precharge pfets against the equalizer.** The new precharge pfets first sat
+2.2 um from the equalizer pfet, and their guard rings broke difftap.3 (6 errors
+in KLayout, 18 in Magic). At 2.5 um DRC is clean.
 
 **12,565 resistors in the extraction.** Continuous substrate tap strips and fully
 contacted guard rings made the RC extraction too large for the mismatch run.
