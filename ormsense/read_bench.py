@@ -6,6 +6,7 @@ with the calibration logic co-simulated in ngspice through d_cosim.
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -31,6 +32,11 @@ DRIVEN = ["en", "we", "a3", "a2", "a1", "a0"] + [f"d{i}" for i in range(7, -1, -
 
 
 BITS = {"macro": 8, "core3": 3}
+
+# ngspice lowercases the path in sim_args, so an absolute path with a capital letter
+# anywhere (a clone under /tmp/CI, a corner folder) leaves vvp without its file and
+# the co-simulation waiting for ever. The logic is copied into the run folder instead.
+LOGIC_COPY = "logic.vvp"
 
 
 class BenchError(Exception):
@@ -139,7 +145,7 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
         f"aadc [{' '.join(sources)}] [{' '.join('g_' + n for n in DIGITAL_IN)}] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         f"alogic [{' '.join('g_' + n for n in DIGITAL_IN)}] [{' '.join('g_' + n for n in DIGITAL_OUT)}] null logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM[user]}"]',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC_COPY}"]',
         f"adac [{' '.join('g_' + n for n in DIGITAL_OUT)}] [{' '.join(DIGITAL_OUT)}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
     ]
@@ -327,6 +333,7 @@ def main(argv=None):
         with open(env["SIGNOFF_NETLIST"]) as handle:
             loads = netlist.middle_pair_loads(handle.read())
         deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, loads, args.target, args.user)
+        shutil.copyfile(COSIM[args.user], os.path.join(env["SIGNOFF_DIR"], LOGIC_COPY))
         log = run_ngspice(env["SIGNOFF_DIR"], deck)
         waves = rawfile.read_raw(os.path.join(env["SIGNOFF_DIR"], "read.raw"))
         results = figures(waves, float(env["SIGNOFF_VDD"]), args.start_code, args.target, args.user)

@@ -82,3 +82,13 @@ def test_printed_figures(target, user):
     printed = read_bench.printed_figures(target, user)
     assert {"read_errors", "bl_diff_mv", "failed_codes", "first_pass_code"} <= set(printed)
     assert ("user_errors" in printed) == (user and target == "macro")
+
+
+def test_logic_path_survives_lowercasing(tmp_path):
+    # ngspice lowercases sim_args; a run folder with capitals must still find the logic
+    folder = tmp_path / "Run_TT_1v80_27C"
+    folder.mkdir()
+    deck = deck_for(folder, "macro")
+    paths = re.findall(r'sim_args=\["([^"]*)"\]', deck)
+    assert paths == [read_bench.LOGIC_COPY]
+    assert paths[0] == paths[0].lower() and not os.path.isabs(paths[0])

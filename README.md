@@ -24,7 +24,7 @@ neighbour pattern of this die, whichever bit-lines are physical neighbours.
  clk, rst_n, mode --->| logic (SV)   |<----------+ q[7:0]   |
  start_code --------->| + input mux  |           |          v
  ready, cal_code <----+--------------+   +-------+--------------------------------------+
- cal_fail                                | control (kit cells): input registers, pre,   |
+ cal_fail                                | control: input latches, pre,                 |
                                          |   wl_en, dwl, wde, sae, sae_b, output enable |
                                 VPP ---> | word-line drivers x16 + 2 dummy -> wl (VPP)  |
                                          | cell array 16 x 8 pairs, folded, ref. cells  |

@@ -217,6 +217,12 @@ read within 16 mV of VHALF. read_fast at ss_1v62_0C (`signoff sim`, schematic)
 then gave a least bl_diff of 194 mV, against 108 mV, with access 37 ps longer
 because the latch now starts from VHALF.
 
+**Read runs hung in a clone with capitals in its path.** ngspice lowercases the
+path in d_cosim's sim_args, so in a clone under /tmp/ci.vxrC vvp could not open
+its file, the co-simulation waited for ever, and four read runs of that CI run
+sat at 4 s of CPU. The read bench now copies the logic into its run folder and
+names it there in lower case, and a unit test holds the deck to that.
+
 **The core3 netlist needed its pair as a cell.** signoff refuses a listed cell
 whose schematic uses a subcircuit it cannot find, so bitline_pair is a listed cell
 rather than an include of the read decks.
