@@ -242,11 +242,13 @@ output latch and the read benches, and brought the drawn core3.
        minutes, three hours on two cores.
      - Blocks CI
      - Hand-written control (614 to 164 transistors) and output latches (368
-       to 112), a two-cycle settle wait, user words only in read_fast, and a
-       largest step of 2 ns (figures within 0.1% of 0.5 ns). A leaner
-       word-line driver was tried and not taken (doc/failures.md).
+       to 112), a two-cycle settle wait, user words only in read_fast, a
+       largest step of 2 ns (figures within 0.1% of 0.5 ns) and trtol 2 in
+       the read runs (figures within 1.1% of trtol 1). A leaner word-line
+       driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README.
+       README. Still over: 249 CPU minutes in the CI run of 39b3a6a (ci_cpu
+       in signoff/pending, doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a
        stored 1.

@@ -42,7 +42,7 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit 07c9877 (`.ci/run` on a
+The figures below were printed by the CI run of commit 39b3a6a (`.ci/run` on a
 clean clone, both sign-off configurations). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
 middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
@@ -51,17 +51,17 @@ core3 itself. core3's own rows are extracted. The model is not built yet.
 
 | Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | cal_code | failed_codes |
 |---|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 186 | 1.99 | 0.320 | 1 | 0 |
-| read_fast, ss_1v62_0C | 0 | 0 | 108 | 2.78 | 0.262 | 1 | 0 |
-| read_fast, ff_1v98_0C | 0 | 0 | 198 | 1.51 | 0.404 | 1 | 0 |
-| read_fast, sf_1v62_85C | 0 | 0 | 189 | 2.49 | 0.281 | 1 | 0 |
-| read_fast, fs_1v98_0C | 0 | 0 | 150 | 1.63 | 0.383 | 1 | 0 |
-| read_slow, tt_1v80_27C | 0 |  | 217 | 2.22 | 0.188 | 1 | 0 |
-| read_slow, ss_1v62_0C | 0 |  | 224 | 3.01 | 0.150 | 1 | 0 |
-| read_slow, ff_1v98_0C | 0 |  | 212 | 1.77 | 0.243 | 1 | 0 |
-| read_slow, sf_1v62_85C | 0 |  | 201 | 2.79 | 0.163 | 1 | 0 |
-| read_slow, fs_1v98_0C | 0 |  | 209 | 1.84 | 0.227 | 1 | 0 |
-| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 103 | 2.79 | 0.264 | 1 | 0 |
+| read_fast, tt_1v80_27C | 0 | 0 | 179 | 2.00 | 0.326 | 1 | 0 |
+| read_fast, ss_1v62_0C | 0 | 0 | 194 | 2.82 | 0.265 | 1 | 0 |
+| read_fast, ff_1v98_0C | 0 | 0 | 191 | 1.52 | 0.411 | 1 | 0 |
+| read_fast, sf_1v62_85C | 0 | 0 | 184 | 2.50 | 0.285 | 1 | 0 |
+| read_fast, fs_1v98_0C | 0 | 0 | 141 | 1.65 | 0.391 | 1 | 0 |
+| read_slow, tt_1v80_27C | 0 |  | 209 | 2.25 | 0.191 | 1 | 0 |
+| read_slow, ss_1v62_0C | 0 |  | 218 | 3.06 | 0.151 | 1 | 0 |
+| read_slow, ff_1v98_0C | 0 |  | 206 | 1.78 | 0.247 | 1 | 0 |
+| read_slow, sf_1v62_85C | 0 |  | 194 | 2.82 | 0.165 | 1 | 0 |
+| read_slow, fs_1v98_0C | 0 |  | 200 | 1.86 | 0.231 | 1 | 0 |
+| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 184 | 2.82 | 0.267 | 1 | 0 |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
@@ -72,34 +72,35 @@ offset decides a read only when sae fires 0.71 ns or more before the 20 mV
 point, before the access starts, so the search rejects no code
 (trim_range_start in signoff/pending, three attempts in
 doc/attempts/trim_range_start.md). The larger first step keeps the
-differential at code 1 above 100 mV, with the least margin at ss_1v62_0C.
+differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
+(141 mV), where the slow access device leaves a stored 1 the smallest signal.
 
 | core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | cal_code | failed_codes |
 |---|---|---|---|---|
-| 1 | 0 | 200 | 1 | 0 |
-| 2 | 0 | 195 | 1 | 0 |
-| 3 | 0 | 198 | 1 | 0 |
-| 4 | 0 | 190 | 1 | 0 |
-| 5 | 0 | 200 | 1 | 0 |
-| 6 | 0 | 196 | 1 | 0 |
-| 7 | 0 | 219 | 1 | 0 |
-| 8 | 0 | 193 | 1 | 0 |
-| 9 | 0 | 192 | 1 | 0 |
-| 10 | 0 | 209 | 1 | 0 |
+| 1 | 0 | 193 | 1 | 0 |
+| 2 | 0 | 188 | 1 | 0 |
+| 3 | 0 | 190 | 1 | 0 |
+| 4 | 0 | 186 | 1 | 0 |
+| 5 | 0 | 192 | 1 | 0 |
+| 6 | 0 | 189 | 1 | 0 |
+| 7 | 0 | 210 | 1 | 0 |
+| 8 | 0 | 185 | 1 | 0 |
+| 9 | 0 | 186 | 1 | 0 |
+| 10 | 0 | 201 | 1 | 0 |
 
 | Other figure | Value | Limit | Run |
 |---|---|---|---|
 | Latch offset sigma, 30 samples | 7.69 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
 | Retention at 85 C under the worst pattern | 0.11 to 7.48 ms | at least 1 ms (stretch) | retention, every corner at 85 C, schematic |
 | Fast trim step, least | 0.236 ns (tt_1v80_27C) | at least 0.16 ns | delay_line, schematic |
-| Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.65 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
-| Code 0's sae before the pair holds 20 mV, fast range | 57 ps least (ff_1v98_0C) | at least 0 | control, schematic |
-| Idle current, clock stopped / running | 37.4 / 47.1 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
+| Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.64 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
+| Code 0's sae before the pair holds 20 mV, fast range | 58 ps least (ff_1v98_0C) | at least 0 | control, schematic |
+| Idle current, clock stopped / running | 37.4 / 49.5 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
 | Output receiver current with the lines at VHALF | 0.77 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
 | Highest word line while VDD and VPP ramp, either order | 0.196 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
-| core3 bit-line differential at sense enable 1 ns after the word line | 116 mV least (ss_1v62_0C) | at least 100 mV | core3_sense, extracted |
-| core3 latch lean with no signal | -4.41 to -0.10 mV | within 10 mV | core3_sense, extracted |
-| core3 sae to half-rail differential, slowest | 1.06 ns | at most 1.3 ns | core3_sense, extracted |
+| core3 bit-line differential at sense enable 1 ns after the word line | 164 mV least (sf_1v62_85C) | at least 100 mV | core3_sense, extracted |
+| core3 latch lean with no signal | 0.91 to 5.09 mV | within 10 mV | core3_sense, extracted |
+| core3 sae to half-rail differential, slowest | 1.14 ns | at most 1.3 ns | core3_sense, extracted |
 
 signoff/pending lists what is not met or not built yet. doc/crossed_corners.md
 has each block's shortest bench at four crossed corners.
@@ -142,16 +143,21 @@ means that all that failed is listed in signoff/pending.
 
 CI may run on a machine with 2 cores and has 120 minutes, so the whole
 `.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
-07c9877 took 203 CPU minutes on 8 cores (28 minutes of wall time),
-measured by `/usr/bin/time` around `bash .ci/run`; `.ci/run` also prints its
-own `times` at the end. That is over the 200-minute budget by 3 minutes, and stays listed as ci_cpu in signoff/pending.
+39b3a6a took 249 CPU minutes on 8 cores (user 14,845 s plus system 88 s, 35
+minutes of wall time), measured by `/usr/bin/time` around `bash .ci/run`;
+`.ci/run` also prints its own `times` at the end. That is over the budget by 49
+minutes, and stays listed as ci_cpu in signoff/pending. The run of 07c9877 took
+203 minutes, and doc/attempts/ci_cpu.md explains the difference: the machine ran
+the same read deck 12% slower than earlier the same day, eight runs at once on
+eight cores cost each about 16% more than a run alone, and the cut in time
+points from trtol was hidden by both.
 
 | Bench | Runs | CPU a run | CPU in all | Budget |
 |---|---|---|---|---|
-| read_fast | 5 | 7.4 to 7.7 min | 38 min | 35 min |
-| read_slow | 5 | 6.6 to 7.1 min | 34 min | 31 min |
-| read_coupled | 1 | 6.5 to 6.5 min | 7 min | 7 min |
-| core_mismatch | 10 | 7.1 to 7.5 min | 73 min | 65 min |
+| read_fast | 5 | 9.0 to 9.6 min | 46 min | 35 min |
+| read_slow | 5 | 7.6 to 8.8 min | 41 min | 31 min |
+| read_coupled | 1 | 8.3 to 8.3 min | 8 min | 7 min |
+| core_mismatch | 10 | 8.7 to 9.4 min | 90 min | 65 min |
 | control | 5 | 1.8 min | 9 min | 9 min |
 | delay_line | 5 | 1.6 min | 8 min | 8 min |
 | drift | 5 | 1.1 min | 5 min | 5 min |
@@ -163,22 +169,37 @@ own `times` at the end. That is over the 200-minute budget by 3 minutes, and sta
 | out_latch | 5 | 0.2 min | 1 min | 1 min |
 | core3_sense | 5 | 2.4 min | 12 min | 11 min |
 | latch_offset (30 samples), the faults (column and core3_sense at 5 corners each), the layout, its checks and the unit tests | | not timed apart | | 6 min |
-| Whole .ci/run | | | 203 min | 200 min |
+| Whole .ci/run | | | 249 min | 200 min |
 
 The read runs' CPU is ngspice's analysis time from their logs in that CI run.
 The block decks print no timing, so their CPU is the user time of one `signoff
 sim` at tt_1v80_27C while designing, times their corners.
 
-A read run is now 1,035 transistors in the macro and 114 in the bench's
-kit drivers and pin loads, against 1,711 and 152 in the first cut: the control
-(164 transistors, was 614 in kit cells) and the output latches (14 a bit, was
-46) are hand-written. It covers 16,000 to 17,000 time points over 68 to 70
-cycles (reset, a two-cycle settle wait, the pattern write, one search pass and
-the 20 verify reads, with four user words in read_fast only). Each run sets one
-ngspice thread, the KLU solver and a 2 ns largest step. On one read run at tt
-the 2 ns step kept every figure within 0.1% of the 0.5 ns step and saved 6% of
-the iterations. A 20 ps step, which ngspice also takes as the largest step,
-made the same run several times slower.
+A read run is 1,067 transistors in the macro and 114 in the bench's kit drivers
+and pin loads, against 1,711 and 152 in the first cut: the control (164
+transistors, was 614 in kit cells) and the output latches (14 a bit, was 46) are
+hand-written. A core_mismatch sample is 765. A run covers 10,700 to 12,900 time
+points over 67 to 69 cycles (reset, a two-cycle settle wait, the pattern write,
+one search pass and the 20 verify reads, with four user words in read_fast only).
+Each run sets one ngspice thread, the KLU solver and a 2 ns largest step. On one
+read run at tt the 2 ns step kept every figure within 0.1% of the 0.5 ns step
+and saved 6% of the iterations.
+
+The co-simulated logic is an XSPICE device, and ngspice then cuts trtol for the
+whole circuit from 7 to 1. Each read run sets it back to 2 (`set xtrtol=2`).
+Against 1, on the same circuit and the same machine, run by hand with the read
+bench while designing:
+
+| Run | bl_diff_mv | access_ns | power_mw | Time points | Analysis time |
+|---|---|---|---|---|---|
+| read_fast, ss_1v62_0C | -0.98% | +0.99% | +0.15% | 17,405 to 13,053 | 521 to 463 s |
+| read_fast, tt_1v80_27C | -0.08% | +1.08% | +0.16% | 16,568 to 12,467 | 566 to 445 s |
+| read_slow, ss_1v62_0C | -0.31% | +1.10% | 0.00% | 15,778 to 11,976 | 548 to 428 s |
+| core_mismatch sample 1 | -0.80% | | | 14,150 to 10,718 | 511 to 456 s |
+
+read_errors, user_errors and cal_code did not move. At 3 the access moved 2.3%
+and core3's bl_diff 2.5%, and at 7 the access moved 8%, so 2 is the loosest
+setting that keeps every figure within 2%.
 
 ## Layout of the repository
 

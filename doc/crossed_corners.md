@@ -15,10 +15,12 @@ configurations):
 | ff_1v98_0C_rchigh | ff | 1.98 V | 0 C | high | 3.6 V |
 
 Every figure below is from the schematic, except core3_sense, which runs on the
-extracted core3. The benches whose circuits or loads changed last (delay_line,
-control, drift, column, out_latch, idle, power_up, retention) were run on commit
-40cfb1d. latch_offset, wordline and core3_sense were run on commit 8ecb264; their
-circuits and decks did not change after it.
+extracted core3. delay_line, control, drift, out_latch, idle, power_up and
+retention were run on commit 40cfb1d, and latch_offset and wordline on commit
+8ecb264. column and core3_sense were run again on commit 39b3a6a, after the
+precharge pfets were added and drawn. The other benches were not run again
+after that change, which moved the default line loads of their decks by about
+2 fF.
 
 ## Results
 
@@ -38,7 +40,7 @@ listed below and in signoff/pending.
 | control, decode margin (ns) | 9.58 | 9.55 | 9.70 | 9.77 | at least 0 |
 | drift, steps | 0.46 | 0.52 | 0.10 | 0.15 | at most 1 |
 | column, writes lost over a resolved latch | 0 | 0 | 0 | 0 | 0 |
-| column, lean (mV) | -1.55 | -0.70 | -1.45 | -5.12 | within 10 |
+| column, lean (mV) | 0.24 | 0.20 | 2.38 | -1.25 | within 10 |
 | out_latch, wrong outputs | 0 | 0 | 0 | 0 | 0 |
 | out_latch, ole to dout (ns) | 0.420 | 0.465 | 0.266 | 0.192 | at most 0.6 |
 | out_latch, receiver current at VHALF (nA) | 0.74 | 0.01 | **22.2** | 0.75 | at most 10 |
@@ -48,10 +50,14 @@ listed below and in signoff/pending.
 | wordline, rise to 90% of VPP (ns) | 0.642 | 0.605 | 0.499 | 0.332 | at most 1.5 |
 | wordline, unselected excursion (mV) | 0.8 | 0.8 | 1.3 | 1.5 | at most 300 |
 | latch_offset, sigma of 30 samples (mV) | 7.59 | 8.52 | 7.22 | 7.52 | at most 12 |
-| core3_sense, bl_diff (mV, extracted) | 183.7 | 111.3 | 144.6 | 239.1 | at least 100 |
-| core3_sense, worst lean (mV, extracted) | -2.46 | -0.51 | -1.99 | -4.71 | within 10 |
-| core3_sense, slowest sense time (ns, extracted) | 0.827 | 1.178 | 0.709 | 0.392 | at most 1.3 |
+| core3_sense, bl_diff (mV, extracted) | 182.8 | 145.5 | 141.6 | 234.8 | at least 100 |
+| core3_sense, worst lean (mV, extracted) | 3.42 | 5.46 | 5.18 | 3.25 | within 10 |
+| core3_sense, slowest sense time (ns, extracted) | 0.867 | 1.275 | 0.741 | 0.403 | at most 1.3 |
 | retention at 85 C (ms) | 2.94 | 1.95 | **0.24** | **0.43** | at least 1 (stretch) |
+
+The precharge pfets slowed core3's latch at ss_1v62_0C_rclow from 1.18 to
+1.28 ns against the 1.3 ns row, because the pair now starts each read at VHALF
+rather than up to 70 mV above it, which gave the latch nfets more gate drive.
 
 ## Misses
 

@@ -79,7 +79,7 @@ the user's job: every row must be read within the retention time.
 The trim is set at one temperature and supply, and the part is used over others.
 The drift bench calibrates at one end of the ranges (0 C, 1.62 V, VPP 3.3 V) and
 reads at the other (85 C, 1.98 V, VPP 3.6 V), both ways. The sense point moves
-against the delay at the calibrated code by at most 0.65 of a fast step
+against the delay at the calibrated code by at most 0.64 of a fast step
 (sf_1v62_85C, drift bench in the final CI run, schematic), so the one guard
 step covers it and no recalibration is needed
 when temperature and supplies move within their ranges. A mode change or a reset
@@ -93,7 +93,7 @@ recalibrates.
 | Slow | 0.22 ns | 0.593 ns | 10.24 ns |
 
 Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
-07c9877 (schematic), measured from the delay line's input. Both ranges run the
+39b3a6a (schematic), measured from the delay line's input. Both ranges run the
 same ramp current, and the slow range adds twice each trim load behind a switch,
 so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
 step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
@@ -106,24 +106,24 @@ within 14.6 ns of the supply at every corner.
 ## Figures
 
 All macro figures are from the schematic with the drawn core3's extracted line
-loads, printed by the CI run of commit 07c9877. The README gives every read run.
+loads, printed by the CI run of commit 39b3a6a. The README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit |
 |---|---|---|---|
-| Read access, fast mode | 1.99 ns | 2.78 ns (ss_1v62_0C) | 6 ns |
-| Read access, slow mode | 2.22 ns | 3.01 ns (ss_1v62_0C) | 15 ns |
-| Least bit-line differential at sae, fast mode | 186 mV | 108 mV (ss_1v62_0C) | 100 mV |
-| Least bit-line differential at sae, slow mode | 217 mV | 201 mV (sf_1v62_85C) | 100 mV |
-| Least differential with Cc and Cd x1.5, fast mode | | 103 mV (ss_1v62_0C), read correctly | correct reads |
-| Power, fast mode, a read every 20 ns | 0.320 mW | 0.404 mW (ff_1v98_0C) | 0.6 mW at tt |
-| Calibrated code, both modes | 1 | 1 at every corner | |
+| Read access, fast mode | 2.00 ns | 2.82 ns (ss_1v62_0C) | 6 ns |
+| Read access, slow mode | 2.25 ns | 3.06 ns (ss_1v62_0C) | 15 ns |
+| Least bit-line differential at sae, fast mode | 179 mV | 141 mV (fs_1v98_0C) | 100 mV |
+| Least bit-line differential at sae, slow mode | 209 mV | 194 mV (sf_1v62_85C) | 100 mV |
+| Least differential with Cc and Cd x1.5, fast mode | | 184 mV (ss_1v62_0C), read correctly | correct reads |
+| Power, fast mode, a read every 20 ns | 0.326 mW | 0.411 mW (ff_1v98_0C) | 0.6 mW at tt |
+| Calibrated code, both modes | 1 | 1 over every run | |
 | Latch offset sigma, 30 samples | 7.7 mV | | 12 mV |
 | Retention at 85 C, worst pattern | 0.93 ms | 0.11 ms (sf_1v62_85C) | 1 ms (stretch) |
 
 | Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
 |---|---|---|---|
 | clk to wl_en | 0.14 ns | 0.21 ns | 0.11 ns |
-| Code 0's sae before the pair holds 20 mV | 72 ps | 92 ps | 57 ps |
+| Code 0's sae before the pair holds 20 mV | 73 ps | 94 ps | 58 ps |
 | sae to sae_b skew | 36 ps | 43 ps | 24 ps |
 | Word line below 0.3 V to sae falling | 0.77 ns | 1.22 ns | 0.54 ns |
 
@@ -132,11 +132,11 @@ clk to wl_en and the sae hold are from the control bench runs while designing
 
 | Standby, CI run | Clock running, en low | Clock stopped |
 |---|---|---|
-| tt_1v80_27C | 35.9 uA | 27.7 uA |
-| ss_1v62_0C | 27.3 uA | 20.4 uA |
-| ff_1v98_0C | 47.1 uA | 37.4 uA |
-| sf_1v62_85C | 31.5 uA | 24.0 uA |
-| fs_1v98_0C | 40.5 uA | 31.5 uA |
+| tt_1v80_27C | 37.9 uA | 27.7 uA |
+| ss_1v62_0C | 28.8 uA | 20.4 uA |
+| ff_1v98_0C | 49.5 uA | 37.4 uA |
+| sf_1v62_85C | 33.0 uA | 24.0 uA |
+| fs_1v98_0C | 43.5 uA | 31.5 uA |
 
 Both are the sum of the VDD, VPP and VHALF currents, taken from a transient.
 Nearly all of it is the delay line's bias, which runs all the time so that the
@@ -159,7 +159,7 @@ The latch's own input noise from .noise has not been run yet.
   0.71 ns or more before the pair holds 20 mV (tt_1v80_27C, `make sense-lead`,
   schematic), which is before the access starts. Code 1 is placed late enough
   that the differential there is at least 100 mV, with the least margin at
-  ss_1v62_0C (108 mV). doc/attempts/trim_range_start.md gives the three
+  fs_1v98_0C (141 mV). doc/attempts/trim_range_start.md gives the three
   attempts, and doc/failures.md the waveform.
 - At ss_1v62_0C the pair's lines equalize 50 to 90 mV above VHALF after a read
   and both rise before sae, which costs the slowest stored 1 about half its
@@ -167,8 +167,9 @@ The latch's own input noise from .noise has not been run yet.
 - Retention under the worst pattern (each line at the opposite rail half of
   every cycle) is 0.11 to 7.48 ms at 85 C, below the 1 ms stretch target at the
   corners with a fast nfet. A refresh must reach every row within that time.
-- The drawn line is 41 fF of wire to ground, against 35 fF planned for the whole
+- The drawn line is 43 fF of wire to ground, against 35 fF planned for the whole
   line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
-- The latch takes up to 1.06 ns from sae to a half-rail differential at
-  ss_1v62_0C on the drawn core3, against 0.9 ns to full swing in the access
-  budget. The fast access at ss is still 2.78 ns against 6 ns.
+- The latch takes up to 1.14 ns from sae to a half-rail differential at
+  ss_1v62_0C on the drawn core3 (CI run of 39b3a6a, extracted), against 0.9 ns
+  to full swing in the access budget. The fast access at ss is still 2.82 ns
+  against 6 ns.

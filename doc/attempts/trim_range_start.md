@@ -2,7 +2,7 @@
 
 For the search to trim, the latch must be able to read wrong at code 0 of both
 ranges, through its own offset or through crosstalk, and right a step or two
-later. Our latch sits directly on the 41 fF lines with the cell still
+later. Our latch sits directly on the 43 fF lines with the cell still
 attached, and three attempts show that with this latch no code 0 inside the
 access can fail on an offset of two or three sigma. The item stays in
 signoff/pending as trim_range_start, unmet, with the best figure below.
@@ -15,7 +15,8 @@ corners in the CI run of 07c9877 (schematic). An offset of 15 or 25 mV only deci
 fires at least 0.71 ns before the 20 mV point at tt_1v80_27C, and never within
 0.7 ns of it at ss_1v62_0C (attempt 2). Every read run and all ten core3
 mismatch samples pass code 0 and calibrate to code 1, with bl_diff at code 1 of
-at least 108 mV (fast) and 116 mV (core3, extracted).
+at least 141 mV (fast, fs_1v98_0C) and 185 mV (core3 mismatch samples,
+extracted), in the CI run of 39b3a6a.
 
 ## Attempt 1: code 0 before the 20 mV point
 
@@ -39,7 +40,7 @@ drawn pair's loads, with a voltage source of 15 or 25 mV in series with one
 latch nfet's gate so that the latch favours a 1. The word line starts at 5 ns
 through 200 Ohm, and sae fires from 0.6 ns before to 0.3 ns after that. The
 table gives the latest sae at which the offset still decided the read, as a
-time before the signal's 20 mV point (schematic, run while designing).
+time before the signal's 20 mV point (schematic, on the circuits of 39b3a6a).
 
 | Latch | Corner | 15 mV offset | 25 mV offset |
 |---|---|---|---|
@@ -47,8 +48,8 @@ time before the signal's 20 mV point (schematic, run while designing).
 | As drawn | ss_1v62_0C | never (tried up to 0.70 ns before) | never |
 
 An offset wins only if the latch has built most of a swing before the word
-line opens. Once the cell conducts, its 23 fF against the 41 fF line (a transfer
-ratio of about 0.36) pours in more charge than a half-resolved latch can hold
+line opens. Once the cell conducts, its 23 fF against the line's 43 fF of wire and
+the devices on it (a transfer ratio near 0.3) pours in more charge than a half-resolved latch can hold
 against, and the read comes out right. At ss the latch is slower still, so the
 cell overrides it even from 0.7 ns ahead. clk to wl_en is 0.14 ns at tt and
 0.21 ns at ss and the word line needs another 0.2 ns to reach the cell's

@@ -1,0 +1,63 @@
+# Attempts: the whole CI within 200 CPU minutes
+
+CI may get a machine with 2 cores and 120 minutes, so the whole `.ci/run` is
+held to 200 CPU minutes (user plus system, `/usr/bin/time` around `bash
+.ci/run` on a clean clone). The read runs and the ten core3 mismatch samples
+are three quarters of it, and each of them is a full calibration and 20 verify
+reads of the macro (or of core3 with the macro's periphery) in ngspice. The
+item stays in signoff/pending as ci_cpu, unmet.
+
+## Best figure
+
+203 CPU minutes, CI run of 07c9877. The last CI run, of 39b3a6a, took 249.
+
+## Attempt 1: fewer devices and fewer cycles
+
+The first whole run took 382 CPU minutes. The control was rewritten by hand
+(614 to 164 transistors), the output latches too (368 to 112), the settle wait
+was cut to two cycles, user words went into read_fast alone, and the largest
+step was set to 2 ns. The CI run of 07c9877 took 203 CPU minutes, 152 of them
+in the read runs and mismatch samples. A leaner word-line driver (334 to 208
+transistors) was drawn and not taken, because its word line fell 0.5 ns later
+(doc/failures.md).
+
+## Attempt 2: a 4 ns largest step
+
+On the same tree (1d6d345) the figures stayed within 0.34% of the 2 ns step,
+but the read runs and mismatch samples took 11,568 s of ngspice analysis time
+against 9,050 s, so the step was set back to 2 ns.
+
+## Attempt 3: trtol 2 and two reset cycles
+
+ngspice cuts trtol from 7 to 1 whenever an XSPICE device is present, and the
+co-simulated logic is one. With `set xtrtol=2`, runs by hand on the same
+circuit and the same machine state gave 25% fewer time points and 11 to 22%
+less analysis time, with every figure within 1.1% (the table is in the README).
+One reset cycle was also dropped. The CI run of 39b3a6a, which also carries the
+precharge pfets of review finding RV-9, then took 249 CPU minutes, 185 of them
+in the read runs and mismatch samples.
+
+The increase does not come from the circuit. The read_fast deck of the tree
+before the precharge change took 420 s of analysis when run at about 13:25 with
+up to three other runs on the machine, and 472 s when run again at about 15:45
+with nothing else running, for the same 51,946 iterations. The deck with the precharge change took 466 s alone and 540
+s inside CI, where eight runs share the eight cores. So the machine was at
+least 12% slower in the afternoon, and eight runs at once cost each about 16%
+more than a run alone. The CPU of one tree on this machine therefore moves by
+about a quarter with the machine's state, and the budget needs a real margin
+beyond that.
+
+## What is left
+
+Each read run spends about three quarters of its time loading devices, so the
+next cuts are in devices:
+
+| Lever | Devices or time | Estimated cut of the whole run |
+|---|---|---|
+| A leaner word-line driver with the fall of the present one | 334 to about 210 transistors, in every read run and sample | 10% of the read runs, about 19 minutes |
+| Bench input drivers as kit inv_1 behind an inverting bridge | 114 to 76 transistors | 3%, about 5 minutes |
+| core3's extraction with fewer resistor segments (contacts, straps) | factor time is 30% of a mismatch sample | about 10 minutes |
+
+Together these come to about 34 minutes against the 49 that the last run was
+over, so they are not enough on their own on a machine in the state of that
+run. A measurement on two cores, as CI may have them, is also still to be made.
