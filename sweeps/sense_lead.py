@@ -24,33 +24,43 @@ CORNERS = {
 LEADS_NS = [-0.6, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3]
 OFFSETS_MV = [15, 25]
 
-# the drawn latch, with the offset in series with one nfet gate
-LATCH = """.subckt latch_offset bl blb sae sae_b iso VDD VSS
-vos gate blb dc {-offset}
-xn_bl bl gate tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={scale}
-xn_blb blb bl tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={scale}
-xp_bl bl blb tail_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m={scale}
-xp_blb blb bl tail_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m={scale}
-xsw_n tail_n sae VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m={scale}
-xsw_p tail_p sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m={scale}
-.ends
-"""
+VARIANTS = {"drawn": (False, 1), "double": (False, 2), "isolated": (True, 1)}
 
-# the same latch behind low-threshold pass gates that open 50 ps before sae and close 0.6 ns later
-ISOLATED = """.subckt latch_offset bl blb sae sae_b iso VDD VSS
-xiso_bl bl iso sl VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+# pass gates that cut the latch from its lines 50 ps before sae and reconnect it 0.6 ns later
+PASS_GATES = """xiso_bl bl iso sl VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xiso_blb blb iso slb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vos gate slb dc {-offset}
-xn_bl sl gate tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_blb slb sl tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_bl sl slb tail_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xp_blb slb sl tail_p VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xsw_n tail_n sae VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xsw_p tail_p sae_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-.ends
 """
 
-VARIANTS = {"drawn": (LATCH, 1), "double": (LATCH, 2), "isolated": (ISOLATED, 1)}
+
+def latch_devices():
+    """The device lines of spice/sense_amp.spice, continuations joined."""
+    lines = []
+    with open(os.path.join(ROOT, "spice", "sense_amp.spice")) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line.lower().startswith("x"):
+                lines.append(line)
+    if len(lines) != 6:
+        raise SystemExit(f"sense lead: expected 6 devices in spice/sense_amp.spice, found {len(lines)}")
+    return lines
+
+
+def latch(isolated, scale):
+    """The drawn latch with the offset in series with xn_bl's gate, optionally cut from its lines."""
+    inner = {"bl": "sl", "blb": "slb"} if isolated else {}
+    body = []
+    for line in latch_devices():
+        name, *nodes = line.split()[:5]
+        rest = line.split()[5:]
+        nodes = [inner.get(node, node) for node in nodes[:3]] + nodes[3:]
+        if name == "xn_bl":
+            nodes[1] = "gate"
+        body.append(" ".join([name] + nodes + rest + [f"m={scale}"]))
+    offset = f"vos gate {inner.get('blb', 'blb')} dc {{-offset}}\n"
+    return (".subckt latch_offset bl blb sae sae_b iso VDD VSS\n" + (PASS_GATES if isolated else "")
+            + offset + "\n".join(body) + "\n.ends\n")
 
 
 def header(corner):
@@ -68,7 +78,7 @@ def header(corner):
 
 def deck(corner, variant, lead, offset_mv):
     text, vdd = header(corner)
-    latch, scale = VARIANTS[variant]
+    isolated, scale = VARIANTS[variant]
     start = 5 + lead
     spice = os.path.join(ROOT, "spice")
     return f"""* sense lead, {variant} latch, {corner}, sae {lead:+.2f} ns from the word line, offset {offset_mv} mV
@@ -76,8 +86,8 @@ def deck(corner, variant, lead, offset_mv):
 .include {spice}/bitline_pair.spice
 .include {spice}/precharge.spice
 .include {CELLS}
-.param offset={offset_mv / 1000} scale={scale}
-{latch}
+.param offset={offset_mv / 1000}
+{latch(isolated, scale)}
 vdd vdd 0 {vdd}
 vss vss 0 0
 vhalf_src vhalf_in 0 {vdd / 2}
