@@ -247,7 +247,7 @@ output latch and the read benches, and brought the drawn core3.
        the read runs (figures within 1.1% of trtol 1). A leaner word-line
        driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README. Still over: 249 CPU minutes in the CI run of 39b3a6a (ci_cpu
+       README. Still over: 246 CPU minutes in the CI run of b772d06 (ci_cpu
        in signoff/pending, doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a

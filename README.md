@@ -42,7 +42,7 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit 39b3a6a (`.ci/run` on a
+The figures below were printed by the CI run of commit b772d06 (`.ci/run` on a
 clean clone, both sign-off configurations). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
 middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
@@ -143,21 +143,22 @@ means that all that failed is listed in signoff/pending.
 
 CI may run on a machine with 2 cores and has 120 minutes, so the whole
 `.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
-39b3a6a took 249 CPU minutes on 8 cores (user 14,845 s plus system 88 s, 35
+b772d06 took 246 CPU minutes on 8 cores (user 14,654 s plus system 93 s, 34
 minutes of wall time), measured by `/usr/bin/time` around `bash .ci/run`;
-`.ci/run` also prints its own `times` at the end. That is over the budget by 49
-minutes, and stays listed as ci_cpu in signoff/pending. The run of 07c9877 took
-203 minutes, and doc/attempts/ci_cpu.md explains the difference: the machine ran
+`.ci/run` also prints its own `times` at the end. That is over the budget by 46
+minutes, and stays listed as ci_cpu in signoff/pending. The run of 39b3a6a, on
+the same circuits, took 249 minutes and the run of 07c9877 took 203, and
+doc/attempts/ci_cpu.md explains the difference: the machine ran
 the same read deck 12% slower than earlier the same day, eight runs at once on
 eight cores cost each about 16% more than a run alone, and the cut in time
 points from trtol was hidden by both.
 
 | Bench | Runs | CPU a run | CPU in all | Budget |
 |---|---|---|---|---|
-| read_fast | 5 | 9.0 to 9.6 min | 46 min | 35 min |
-| read_slow | 5 | 7.6 to 8.8 min | 41 min | 31 min |
-| read_coupled | 1 | 8.3 to 8.3 min | 8 min | 7 min |
-| core_mismatch | 10 | 8.7 to 9.4 min | 90 min | 65 min |
+| read_fast | 5 | 7.5 to 8.0 min | 39 min | 35 min |
+| read_slow | 5 | 7.0 to 7.3 min | 36 min | 31 min |
+| read_coupled | 1 | 7.3 to 7.3 min | 7 min | 7 min |
+| core_mismatch | 10 | 8.4 to 9.1 min | 88 min | 65 min |
 | control | 5 | 1.8 min | 9 min | 9 min |
 | delay_line | 5 | 1.6 min | 8 min | 8 min |
 | drift | 5 | 1.1 min | 5 min | 5 min |
@@ -169,7 +170,7 @@ points from trtol was hidden by both.
 | out_latch | 5 | 0.2 min | 1 min | 1 min |
 | core3_sense | 5 | 2.4 min | 12 min | 11 min |
 | latch_offset (30 samples), the faults (column and core3_sense at 5 corners each), the layout, its checks and the unit tests | | not timed apart | | 6 min |
-| Whole .ci/run | | | 249 min | 200 min |
+| Whole .ci/run | | | 246 min | 200 min |
 
 The read runs' CPU is ngspice's analysis time from their logs in that CI run.
 The block decks print no timing, so their CPU is the user time of one `signoff

@@ -93,7 +93,7 @@ recalibrates.
 | Slow | 0.22 ns | 0.593 ns | 10.24 ns |
 
 Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
-39b3a6a (schematic), measured from the delay line's input. Both ranges run the
+b772d06 (schematic), measured from the delay line's input. Both ranges run the
 same ramp current, and the slow range adds twice each trim load behind a switch,
 so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
 step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
@@ -106,7 +106,7 @@ within 14.6 ns of the supply at every corner.
 ## Figures
 
 All macro figures are from the schematic with the drawn core3's extracted line
-loads, printed by the CI run of commit 39b3a6a. The README gives every read run.
+loads, printed by the CI run of commit b772d06. The README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit |
 |---|---|---|---|
@@ -170,6 +170,6 @@ The latch's own input noise from .noise has not been run yet.
 - The drawn line is 43 fF of wire to ground, against 35 fF planned for the whole
   line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
 - The latch takes up to 1.14 ns from sae to a half-rail differential at
-  ss_1v62_0C on the drawn core3 (CI run of 39b3a6a, extracted), against 0.9 ns
+  ss_1v62_0C on the drawn core3 (CI run of b772d06, extracted), against 0.9 ns
   to full swing in the access budget. The fast access at ss is still 2.82 ns
   against 6 ns.

@@ -9,7 +9,7 @@ item stays in signoff/pending as ci_cpu, unmet.
 
 ## Best figure
 
-203 CPU minutes, CI run of 07c9877. The last CI run, of 39b3a6a, took 249.
+203 CPU minutes, CI run of 07c9877. The CI runs of 39b3a6a and b772d06, on the same circuits, took 249 and 246.
 
 ## Attempt 1: fewer devices and fewer cycles
 

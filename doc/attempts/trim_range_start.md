@@ -16,7 +16,7 @@ fires at least 0.71 ns before the 20 mV point at tt_1v80_27C, and never within
 0.7 ns of it at ss_1v62_0C (attempt 2). Every read run and all ten core3
 mismatch samples pass code 0 and calibrate to code 1, with bl_diff at code 1 of
 at least 141 mV (fast, fs_1v98_0C) and 185 mV (core3 mismatch samples,
-extracted), in the CI run of 39b3a6a.
+extracted), in the CI runs of 39b3a6a and b772d06.
 
 ## Attempt 1: code 0 before the 20 mV point
 
