@@ -6,7 +6,7 @@ COSIM  := $(BUILD)/cosim/read_cosim.vvp $(BUILD)/cosim/read_cosim_verify.vvp
 CONFIG := signoff/ormsense.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all deps cosim lint layout test main signoff check crossed sense-lead clean
+.PHONY: all deps cosim lint layout test main signoff check crossed sense-lead bitline-study retention-temperature clean
 
 all: cosim lint layout
 
@@ -62,6 +62,24 @@ crossed: all deps
 # how early sae must fire for a latch offset to decide a read, outside CI (doc/attempts/trim_range_start.md)
 sense-lead:
 	$(PYTHON) sweeps/sense_lead.py
+
+# retention at the calibrated code over temperature at the typical corner, outside CI (doc/datasheet.md)
+retention-temperature: all deps
+	mkdir -p $(BUILD)/retention
+	signoff sim $(CONFIG) retention --corner tt_1v80_27C --at temp=0,27,55,85 > $(BUILD)/retention/tt_1v80_27C.txt 2>&1
+	for temp in 0.0 27.0 55.0 85.0; do \
+	    cp $(BUILD)/signoff/ormsense.sim.retention/spec/retention/tt_1v80_27C_temp_$$temp/command.log $(BUILD)/retention/tt_1v80_27C_$$temp.log; \
+	done
+	cat $(BUILD)/retention/tt_1v80_27C.txt
+
+# folded, twisted and open bit-lines on the model at every corner, outside CI (doc/datasheet.md)
+bitline-study: all deps
+	mkdir -p $(BUILD)/study
+	for corner in tt_1v80_27C ss_1v62_0C ff_1v98_0C sf_1v62_85C fs_1v98_0C; do \
+	    signoff sim sweeps/study.toml bitline_study --corner $$corner > $(BUILD)/study/$$corner.txt 2>&1 || exit 1; \
+	    cp $(BUILD)/signoff/study.sim.bitline_study/spec/bitline_study/$$corner/command.log $(BUILD)/study/$$corner.log; \
+	    cat $(BUILD)/study/$$corner.txt; \
+	done
 
 clean:
 	rm -rf $(BUILD)

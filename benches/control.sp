@@ -165,7 +165,8 @@ cl15 wl15 VSS 14f
 * pair 0: cells, reference cells, precharge, sense amplifier and output latch
 xpair bl blb VHALF VHALF wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dwle dwlo rsn rsnb VSS bitline_pair
-ccright blb VHALF 1.5f
+* blb to the next pair's line, the extracted value in bitline_pair
+ccright blb VHALF 0.62f
 xpre bl blb rsn rsnb pre wde rd0 VHALF VDD VSS precharge
 xsa bl blb sae_far sae_b_far VDD VSS sense_amp
 xout bl blb ole q0 dout0 VDD VSS out_latch

@@ -6,12 +6,13 @@ retention: stored 1 and stored 0 decaying while other rows are read and written
 * stored 0) and the other half at VHALF. The stored 1 then sees Vgs = 0 for half the time,
 * its worst case, where a line held at VHALF gives Vgs = -VDD/2.
 *
-* retention_ms is the time until the charge-shared signal |Vsn - VHALF| * Cs / (Cs + Cbl)
-* falls to 100 mV, the lesser of the two cells. Cs is measured on a third cell, Cbl is the
-* estimated 35 fF of a bit-line. It does not read the cell, so it says nothing about the
-* calibrated sense code, the latch offset, coupling from neighbours or word-line disturb
-* from other rows, whose word lines stay at VSS here. The MIM dielectric has no leakage in
-* the kit's model, so only the access device and its junction leak here.
+* The deck prints both storage nodes through the hold, which the retention bench hands to
+* the model to read the aged cell at the calibrated code. signal_retention_ms is the time
+* until the charge-shared signal |Vsn - VHALF| * Cs / (Cs + Cbl) falls to 100 mV, the lesser
+* of the two cells, with Cs measured on a third cell and Cbl the estimated 35 fF of a
+* bit-line. Word lines of other rows stay at VSS here, so word-line disturb is not in it.
+* The MIM dielectric has no leakage in the kit's model, so only the access device and its
+* junction leak.
 * If a node has not crossed by the end of the hold, its decay rate over the last fifth of
 * the hold is extrapolated. That is conservative, because every leak path slows as the
 * node approaches VHALF. A level that does not move toward its limit over that stretch is
@@ -146,7 +147,67 @@ if retention le 0
   echo "error: no retention time was found"
   quit 1
 end
-echo "retention_ms = $&retention_ms"
+echo "signal_retention_ms = $&retention_ms"
+
+* both nodes through the hold, each at the end of a VHALF half-cycle
+echo "level_time_0_ms = 0.00003"
+echo "level_high_0_v = $&v1written"
+echo "level_low_0_v = $&v0written"
+let high = -1
+let low = 9
+meas tran high find v(sn1) at=0.08004m > /dev/null
+meas tran low find v(sn0) at=0.08004m > /dev/null
+if high lt 0 or low gt 5
+  echo "error: a stored level could not be read during the hold"
+  quit 1
+end
+echo "level_time_1_ms = 0.08004"
+echo "level_high_1_v = $&high"
+echo "level_low_1_v = $&low"
+let high = -1
+let low = 9
+meas tran high find v(sn1) at=0.16004m > /dev/null
+meas tran low find v(sn0) at=0.16004m > /dev/null
+if high lt 0 or low gt 5
+  echo "error: a stored level could not be read during the hold"
+  quit 1
+end
+echo "level_time_2_ms = 0.16004"
+echo "level_high_2_v = $&high"
+echo "level_low_2_v = $&low"
+let high = -1
+let low = 9
+meas tran high find v(sn1) at=0.24004m > /dev/null
+meas tran low find v(sn0) at=0.24004m > /dev/null
+if high lt 0 or low gt 5
+  echo "error: a stored level could not be read during the hold"
+  quit 1
+end
+echo "level_time_3_ms = 0.24004"
+echo "level_high_3_v = $&high"
+echo "level_low_3_v = $&low"
+let high = -1
+let low = 9
+meas tran high find v(sn1) at=0.32004m > /dev/null
+meas tran low find v(sn0) at=0.32004m > /dev/null
+if high lt 0 or low gt 5
+  echo "error: a stored level could not be read during the hold"
+  quit 1
+end
+echo "level_time_4_ms = 0.32004"
+echo "level_high_4_v = $&high"
+echo "level_low_4_v = $&low"
+let high = -1
+let low = 9
+meas tran high find v(sn1) at=0.40004m > /dev/null
+meas tran low find v(sn0) at=0.40004m > /dev/null
+if high lt 0 or low gt 5
+  echo "error: a stored level could not be read during the hold"
+  quit 1
+end
+echo "level_time_5_ms = 0.40004"
+echo "level_high_5_v = $&high"
+echo "level_low_5_v = $&low"
 .endc
 
 .end

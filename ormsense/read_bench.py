@@ -10,7 +10,7 @@ import shutil
 import subprocess
 import sys
 
-from . import measure, netlist, patterns, rawfile
+from . import measure, model_params, netlist, patterns, rawfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COSIM = {
@@ -317,11 +317,19 @@ def printed_figures(target, user):
     return printed
 
 
+def start_below(model_code):
+    """The transistors' search starts three codes below the model's choice, clamped at 0."""
+    if not 0 <= model_code <= 15:
+        raise BenchError(f"the model chose code {model_code}")
+    return max(0, model_code - 3)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mode", choices=sorted(PERIOD_NS), required=True)
     parser.add_argument("--coupling-scale", type=float, default=1.0)
-    parser.add_argument("--start-code", type=int, default=0)
+    # by default the search starts three codes below the model's choice at this corner
+    parser.add_argument("--start-code", type=int, default=None)
     parser.add_argument("--target", choices=sorted(BITS), default="macro")
     # user words cost eight accesses, so only the run whose rows read them has them
     parser.add_argument("--no-user", dest="user", action="store_false")
@@ -332,16 +340,23 @@ def main(argv=None):
             raise BenchError(f"{COSIM[args.user]} is missing: run make first")
         with open(env["SIGNOFF_NETLIST"]) as handle:
             loads = netlist.middle_pair_loads(handle.read())
+        model_code = None
+        if args.start_code is None:
+            model_code = model_params.model_choice(env, loads, args.mode, args.coupling_scale)
+            args.start_code = start_below(model_code)
         deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, loads, args.target, args.user)
         shutil.copyfile(COSIM[args.user], os.path.join(env["SIGNOFF_DIR"], LOGIC_COPY))
         log = run_ngspice(env["SIGNOFF_DIR"], deck)
         waves = rawfile.read_raw(os.path.join(env["SIGNOFF_DIR"], "read.raw"))
         results = figures(waves, float(env["SIGNOFF_VDD"]), args.start_code, args.target, args.user)
-    except (BenchError, measure.MeasureError, netlist.NetlistError, rawfile.RawFileError, OSError) as error:
+    except (BenchError, measure.MeasureError, netlist.NetlistError, rawfile.RawFileError, model_params.ModelError, OSError) as error:
         print(f"read bench failed: {error}", file=sys.stderr)
         return 1
 
     stats = {}
+    if model_code is not None:
+        stats["model_cal_code"] = model_code
+    stats["start_code"] = args.start_code
     with open(os.path.join(env["SIGNOFF_DIR"], "read.cir")) as handle:
         deck_text = handle.read()
     with open(env["SIGNOFF_NETLIST"]) as handle:
@@ -369,7 +384,7 @@ def main(argv=None):
     for key, value in pair_parameters(loads, args.coupling_scale).items():
         scaled = value * 1e15 if key.startswith("c") else value
         print(f"pair_{key}_{'ff' if key.startswith('c') else 'ohm'} = {scaled:.4g}")
-    for key in ("transistors", "points", "analysis_s"):
+    for key in ("model_cal_code", "start_code", "transistors", "points", "analysis_s"):
         if key in stats:
             print(f"{key} = {stats[key]}")
     for key in printed:

@@ -92,3 +92,14 @@ def test_logic_path_survives_lowercasing(tmp_path):
     paths = re.findall(r'sim_args=\["([^"]*)"\]', deck)
     assert paths == [read_bench.LOGIC_COPY]
     assert paths[0] == paths[0].lower() and not os.path.isabs(paths[0])
+
+
+@pytest.mark.parametrize("model_code, start", [(0, 0), (2, 0), (3, 0), (4, 1), (9, 6), (15, 12)])
+def test_search_starts_three_below_the_model(model_code, start):
+    assert read_bench.start_below(model_code) == start
+
+
+@pytest.mark.parametrize("model_code", [-1, 16])
+def test_model_code_out_of_range_fails(model_code):
+    with pytest.raises(read_bench.BenchError):
+        read_bench.start_below(model_code)

@@ -279,3 +279,55 @@ access device at Vgs = 0 (297 pA at sf_1v62_85C against 82 fA with the line at
 VHALF), and retention falls to 0.11 ms at sf_1v62_85C. Not fixed. An access
 device of L 1 um cut the leakage 14 times and gave 1.26 ms in a trial copy, at a
 cost in charge sharing and write speed that is not simulated yet.
+
+## Model
+
+**Cell capacitance counted twice.** The first cut divided the shared signal by
+Cs plus a line total that already held Cs, so the signal came out about 25% low.
+The known-answer test of the charge sharing caught it.
+
+**The model bench's din edge cost the stored 1 about 60 mV.** din fell together
+with pre at the first read, and the write driver's inverters coupled that edge
+onto the lines through the off write gates. The macro's input latches are open
+only while clk is low, so din now changes in the middle of the precharge, as it
+does in the macro.
+
+**Latch conductances taken at the wrong operating point.** At VHALF they were
+too high, and at the common mode halfway through regeneration too low, because
+each nfet sees the other line, not the mean, once the lines are apart. Each
+half's differential current is now divided by the line difference at the levels
+a block latch passes through, averaged over four times of its regeneration, for
+a rising and a falling cell line apart. At ss_1v62_0C the error fell from 32%
+to 3.9% (doc/attempts/model_sense_time.md).
+
+**Unequal sense-enable loads.** The switch deck had eight latches on its sae
+buffer and the core3 read three, so the two saw different sae edges. Both now
+carry eight latches' switches on the same kit buffer.
+
+**Slow codes read short.** A 10 ns rest between pulses left the delay line's
+ramp partly charged in the slow range, and code 15 came out 0.22 ns short at
+tt_1v80_27C. Each range now rests for its own mode's low phase, and a delay that
+runs past its pulse fails the run.
+
+**A dead array ran for minutes.** With Cs at 0 and no offset the differential
+never left zero, and every bit stepped in 1 ps to the 50 ns limit, 463 s of CPU
+for one logic-bench case. The sense time is now found in coarse and then fine
+steps, and the dead-array case carries a 20 mV offset against the data.
+
+## Logic bench and flow
+
+**Icarus and strings.** Icarus 13 miscompiles a case statement on a string
+(`%cmp/u operand width mismatch`) and cannot elaborate an assignment pattern of
+strings or a subroutine port with unpacked dimensions. The testbench and the
+model compare strings with if and else. `$isunknown` on a concatenation also
+returned a wrong result after the first read, so the model tests `^{...} === 1'bx`.
+
+## Latch noise bench
+
+**No operating point for a broken latch.** With one line held by the input
+source and the other free, the half latch has a second stable point through the
+shared tail node, and a dc sweep found the trip point on one branch while the
+operating point settled on the other (bl at 31 mV). The free line is now held at
+VHALF by a 10 H inductor, open above 1 MHz, so the noise is taken where
+regeneration starts. A save list in the control block also dropped the noise
+vectors, so the deck saves everything before the noise analysis.

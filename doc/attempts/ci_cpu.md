@@ -47,6 +47,41 @@ more than a run alone. The CPU of one tree on this machine therefore moves by
 about a quarter with the machine's state, and the budget needs a real margin
 beyond that.
 
+## Attempt 4: a leaner word-line driver, lighter bench drivers, a capacitance-only core3
+
+Each lever of the list below was built and run by hand with the read bench, the
+present tree and the changed copy side by side on the machine, so that both
+saw the same load.
+
+A word-line driver of 208 transistors (each row a VPP NOR of its column and
+block lines, each column line a wl_en-gated shifter and one inverter) kept the
+fall of the present driver and met wordline_rise and wordline_unselected at
+every corner. In read_fast at ss_1v62_0C it cut the analysis time 8.4% (576.7
+against 629.8 s) with 10% more time points, but it raised power_fast by about
+half (0.406 against 0.266 mW at ss, 0.474 against 0.326 mW at tt), because
+every access swings a column line and a block line carrying four rows' VPP
+gates. bl_diff at tt fell from 179 to 149 mV, since the word line rose 0.10 ns
+later against a sense enable timed from wl_en. wordline_power_up failed
+(0.336 V with VPP first at sf_1v62_85C, with every VPP-domain shifter floating
+at VDD = 0), also with a hold device added in each row. It was not taken.
+
+The bench's core inputs driven by an inverting bridge ahead of one kit inv_1,
+instead of a buf_1, took the bench from 114 to 76 transistors, but read_fast
+took 2.9% longer at ss_1v62_0C and 11% longer at tt_1v80_27C, with 4 to 7%
+more time points and iterations, so it was not taken either.
+
+core3 extracted for capacitance only has 109 nodes against 1,045, and one
+core_mismatch sample took 42% less analysis time (324.8 against 558.2 s, the
+factor time 29.7 against 168.7 s), with bl_diff within 0.7%. Over ten samples
+that is about 39 CPU minutes. It drops the line's 450 Ohm of wire resistance,
+which the whole-macro reads take from the same netlist, and core3_sense then
+timed the latch 0.06 ns faster at tt_1v80_27C than with the resistance, so the
+sense-time rows would be judged on an optimistic line. It was not taken.
+
+Result: no change, and the model, its bench, the logic bench, the flow, the
+retention read and the latch noise bench now add to the run. The whole run's
+CPU is in the README.
+
 ## What is left
 
 Each read run spends about three quarters of its time loading devices, so the
