@@ -165,8 +165,11 @@ Nothing was simulated for them.
      - retention_ms becomes the longest hold after which aged cells with fresh
        neighbours still read correctly at the calibrated code, in both modes,
        with an offset allowance.
-     - Still open. The retention deck measures the decay of the real stored
-       levels only, and the case is listed in signoff/pending.
+     - The retention row (stretch) at every process corner at 85 C: the
+       retention bench hands the deck's decay to the model, which finds the
+       lowest high and highest low level of one cell among fresh neighbours
+       that still read at its calibrated code in both modes, with 36 mV (three
+       sigmas of the 12 mV limit) against the data.
    * - SR-3
      - Full-array reads take Cc and Cd from the extracted core3 but keep the
        estimated bit-line capacitance, so a drawn pair with 50 fF instead of
@@ -247,17 +250,17 @@ output latch and the read benches, and brought the drawn core3.
        the read runs (figures within 1.1% of trtol 1). A leaner word-line
        driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README. Still over: 246 CPU minutes in the CI run of b772d06 (ci_cpu
-       in signoff/pending, doc/attempts/ci_cpu.md).
+       README. Still over: @CICPU@ CPU minutes in the CI run of aa4ef40 (ci_cpu
+       in signoff/pending, four attempts in doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a
        stored 1.
      - Risks the retention figure
      - Each line sits at the rail opposite its cell's level for half of every
        cycle.
-     - The retention row (stretch). Retention now misses its stretch target at
-       the fast-nfet corners (doc/failures.md). Reading the aged cell at the
-       calibrated code comes with the model and stays in signoff/pending.
+     - The retention row (stretch), which reads the aged cell at the
+       calibrated code through the model (SR-2). Retention misses its stretch
+       target at 85 C (doc/failures.md, retention_stretch in signoff/pending).
    * - RV-7
      - With sense enable 1 ns after the word line, bl_diff_core3 reads a
        plateau, so an asymmetric latch or a resistive line in the drawing

@@ -84,3 +84,15 @@ def test_failing_scale_finds_the_least_failing_scale(monkeypatch, threshold, exp
     monkeypatch.setattr(bitline_study, "pattern_reads", reads)
     assert bitline_study.failing_scale("f", "i", {}, "fast", "folded", 1) == expected
     assert len(tried) == len(set(tried))
+
+
+# the latch deck cancels the latch's own offset in the switch measure
+
+def test_switch_measure_holds_the_latch_both_ways():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
+    deck = model_params.latch_deck(env, 68e-15, 0.24, 0.26)
+    assert deck.count("\ntran ") == 2
+    first, second = deck.split("alter vxp dc = -1m")
+    assert "vxp bl vh 1m" in first and "vxn blb vh -1m" in first
+    assert "alter vxn dc = 1m" in second
+    assert "let final = (final + $final_up)/2" in second

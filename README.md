@@ -42,30 +42,23 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit b772d06 (`.ci/run` on a
+The figures below were printed by the CI run of commit aa4ef40 (`.ci/run` on a
 clean clone, both sign-off configurations). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
 middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
 core3 that signoff hands it, and the ten mismatch samples simulate the extracted
-core3 itself. core3's own rows are extracted. The model is not built yet.
+core3 itself. core3's own rows are extracted. Each read run first runs the
+model's block simulations and its search from code 0 at its corner, and starts
+its own search three codes below the model's choice (model code and start
+below).
 
-| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | cal_code | failed_codes |
-|---|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 179 | 2.00 | 0.326 | 1 | 0 |
-| read_fast, ss_1v62_0C | 0 | 0 | 194 | 2.82 | 0.265 | 1 | 0 |
-| read_fast, ff_1v98_0C | 0 | 0 | 191 | 1.52 | 0.411 | 1 | 0 |
-| read_fast, sf_1v62_85C | 0 | 0 | 184 | 2.50 | 0.285 | 1 | 0 |
-| read_fast, fs_1v98_0C | 0 | 0 | 141 | 1.65 | 0.391 | 1 | 0 |
-| read_slow, tt_1v80_27C | 0 |  | 209 | 2.25 | 0.191 | 1 | 0 |
-| read_slow, ss_1v62_0C | 0 |  | 218 | 3.06 | 0.151 | 1 | 0 |
-| read_slow, ff_1v98_0C | 0 |  | 206 | 1.78 | 0.247 | 1 | 0 |
-| read_slow, sf_1v62_85C | 0 |  | 194 | 2.82 | 0.165 | 1 | 0 |
-| read_slow, fs_1v98_0C | 0 |  | 200 | 1.86 | 0.231 | 1 | 0 |
-| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 184 | 2.82 | 0.267 | 1 | 0 |
+@READTABLE@
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
-search at code 0 and calibrated to code 1. Code 0 fires before the pair holds
+search at code 0 and calibrated to code 1, and the model chose code 1 at every
+corner, so every search started at code 0 and failed_codes is 0, not the 2 that
+a start three below a right choice would give. Code 0 fires before the pair holds
 20 mV at every corner, but the latch sits on the lines with the cell attached,
 and the cell's charge overrides a latch that has only started to resolve. An
 offset decides a read only when sae fires 0.71 ns or more before the 20 mV
@@ -73,34 +66,11 @@ point, before the access starts, so the search rejects no code
 (trim_range_start in signoff/pending, three attempts in
 doc/attempts/trim_range_start.md). The larger first step keeps the
 differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
-(141 mV), where the slow access device leaves a stored 1 the smallest signal.
+(@BLFS@ mV), where the slow access device leaves a stored 1 the smallest signal.
 
-| core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | cal_code | failed_codes |
-|---|---|---|---|---|
-| 1 | 0 | 193 | 1 | 0 |
-| 2 | 0 | 188 | 1 | 0 |
-| 3 | 0 | 190 | 1 | 0 |
-| 4 | 0 | 186 | 1 | 0 |
-| 5 | 0 | 192 | 1 | 0 |
-| 6 | 0 | 189 | 1 | 0 |
-| 7 | 0 | 210 | 1 | 0 |
-| 8 | 0 | 185 | 1 | 0 |
-| 9 | 0 | 186 | 1 | 0 |
-| 10 | 0 | 201 | 1 | 0 |
+@MMTABLE@
 
-| Other figure | Value | Limit | Run |
-|---|---|---|---|
-| Latch offset sigma, 30 samples | 7.69 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
-| Retention at 85 C under the worst pattern | 0.11 to 7.48 ms | at least 1 ms (stretch) | retention, every corner at 85 C, schematic |
-| Fast trim step, least | 0.236 ns (tt_1v80_27C) | at least 0.16 ns | delay_line, schematic |
-| Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.64 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
-| Code 0's sae before the pair holds 20 mV, fast range | 58 ps least (ff_1v98_0C) | at least 0 | control, schematic |
-| Idle current, clock stopped / running | 37.4 / 49.5 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
-| Output receiver current with the lines at VHALF | 0.77 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
-| Highest word line while VDD and VPP ramp, either order | 0.196 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
-| core3 bit-line differential at sense enable 1 ns after the word line | 164 mV least (sf_1v62_85C) | at least 100 mV | core3_sense, extracted |
-| core3 latch lean with no signal | 0.91 to 5.09 mV | within 10 mV | core3_sense, extracted |
-| core3 sae to half-rail differential, slowest | 1.14 ns | at most 1.3 ns | core3_sense, extracted |
+@OTHERTABLE@
 
 signoff/pending lists what is not met or not built yet. doc/crossed_corners.md
 has each block's shortest bench at four crossed corners.
@@ -121,8 +91,9 @@ precharge, write drivers and the three latches.
 ## Setting up
 
 Two commands, from a clone on a machine of the `chip` kind (ngspice 45 with
-d_cosim and Icarus, Verilator, Magic, Netgen, KLayout, the sky130A PDK under
-`PDK_ROOT`, and `signoff`):
+d_cosim and Icarus, Verilator, Magic, Netgen, KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and
+`signoff`):
 
     make main     # the whole macro calibrating and reading at tt_1v80_27C, with its figures and plot
     make check    # unit tests, then signoff run on signoff/ormsense.toml and signoff/core3.toml, then the pending list
@@ -130,9 +101,12 @@ d_cosim and Icarus, Verilator, Magic, Netgen, KLayout, the sky130A PDK under
 `make check` is what `.ci/run` calls. Both install the Python packages in
 requirements.txt (numpy, matplotlib, pytest) first, and both draw core3 from
 layout/core3.tcl into build/layout/. `make main` prints the figures of the read
-and writes build/main/read_fast_tt_1v80_27C.png. `make crossed` runs each
-block's shortest bench at the crossed corners of sweeps/crossed.toml, outside
-CI (doc/crossed_corners.md).
+and writes build/main/read_fast_tt_1v80_27C.png. Three longer sweeps run outside
+CI and their results are recorded: `make crossed` runs each block's shortest
+bench at the crossed corners of sweeps/crossed.toml (doc/crossed_corners.md),
+`make bitline-study` compares folded, twisted and open bit-lines on the model at
+every corner, and `make retention-temperature` runs the retention bench at
+tt_1v80_27C from 0 to 85 C (both in doc/datasheet.md).
 
 The project needs `signoff`, the sign-off command installed on these machines.
 It runs the benches at every corner, holds each figure to the specification and
@@ -209,9 +183,11 @@ setting that keeps every figure within 2%.
 | spice/ | One subcircuit a block, and the macro top (ormsense.spice) |
 | layout/ | core3 drawn in Magic (core3.tcl) and its plot |
 | rtl/ | Calibration logic (ormsense_cal.sv) |
-| benches/ | Block decks, and the co-simulated digital part of the read benches |
-| ormsense/ | Read bench, measurements and plots (Python) |
+| model/ | Real-number model of the core (ormsense_model.sv) |
+| flow/ | Stock OpenROAD flow script, configuration and constraints for the calibration logic |
+| benches/ | Block decks, the co-simulated digital part of the read benches, and the model's and the logic's testbenches |
+| ormsense/ | Read, model, retention, logic and flow benches, the model's block simulations, measurements and plots (Python) |
 | signoff/ | Sign-off configurations (the macro, and the drawn core3), the locked limits and the pending list |
-| sweeps/ | Crossed-corner configurations for runs outside CI |
+| sweeps/ | Configurations for runs outside CI (crossed corners, the bit-line study) |
 | tests/ | Unit tests, their cases and the planted faults |
 | doc/ | Datasheet, design review, failures and attempts |

@@ -42,6 +42,20 @@ opens the gated receivers and passes the data to `dout`. When `clk` falls the
 word line closes first, `sae` is held about 0.8 ns longer (tt) so the row is
 restored, and then the pair is equalized to VHALF.
 
+![Read access of row 0, fast mode, tt_1v80_27C](plots/access_tt_1v80_27C.png)
+
+The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
+0xFF), from the read_fast run at tt_1v80_27C of the CI run of aa4ef40
+(schematic with the drawn core3's extracted line loads), plotted by
+`python3 -m ormsense.plot_access`. Times are from the rising `clk` edge.
+
+| Event, fast mode, tt_1v80_27C | Time from clk |
+|---|---|
+| wl_en rises | @WLEN@ ns |
+| Word line 0 at VPP/2 | @WL@ ns |
+| sae at VDD/2 (code 1) | @SAE@ ns |
+| dout0 at VDD/2 | @DOUT@ ns |
+
 A write is the same cycle with the write driver on from the latched `din`, so
 the bit-lines are at the rails before the word line opens. The write driver is
 strong enough to flip a latch that has already resolved, so a write lands even at
@@ -85,6 +99,34 @@ step covers it and no recalibration is needed
 when temperature and supplies move within their ranges. A mode change or a reset
 recalibrates.
 
+## The real-number model
+
+model/ormsense_model.sv is a real-number SystemVerilog model of the core with
+the calibration logic's core port. A read shares each cell's charge onto its line
+with the time course of the word line, and at sense enable each latch resolves by
+the coupled latch equation of "Crosstalk Induced Fault Analysis and Test in
+DRAMs" (Yang and Mourad, Section 3 and Appendix I), with the roots built from A, B
+and C and the neighbours' regeneration as the driving terms. G_N and G_P (minus
+the pfet transconductance, as written there), the line and cell capacitances, the
+word-line timing and the delay of every trim code are measured at the corner by
+short block simulations (ormsense/model_params.py), and Cc and Cd come from the
+extracted core3.
+
+The model bench reads rows 0 and 1 of the extracted core3 with every pair
+storing 1, so both cell levels are read with both neighbours swinging the other
+way, and compares the time from sae to a half-rail differential with the
+model's. Every transistor read run first runs the same block simulations and the
+model's search from code 0, and starts its own search three codes below the
+model's choice.
+
+| Corner | Transistors, row 0 / row 1 | Model | Error | Model's code, fast / slow | Transistors' code |
+|---|---|---|---|---|---|
+@MODELTABLE@
+
+Figures from the model bench and the read runs of the CI run of aa4ef40 (the
+transistor times on the extracted core3, the codes of the read runs on the
+schematic with its loads). The limit on the error is 15%.
+
 ## Delay line
 
 | Range, tt_1v80_27C | Code 0 | Least step | Code 15 |
@@ -105,50 +147,132 @@ within 14.6 ns of the supply at every corner.
 
 ## Figures
 
-All macro figures are from the schematic with the drawn core3's extracted line
-loads, printed by the CI run of commit b772d06. The README gives every read run.
+Macro figures are from the schematic with the drawn core3's extracted line
+loads, core3's own figures are from its extracted netlist, and the rest say
+where they come from. All are printed by the CI run of commit aa4ef40, and the
+README gives every read run.
 
-| Figure | tt_1v80_27C | Worst corner | Limit |
-|---|---|---|---|
-| Read access, fast mode | 2.00 ns | 2.82 ns (ss_1v62_0C) | 6 ns |
-| Read access, slow mode | 2.25 ns | 3.06 ns (ss_1v62_0C) | 15 ns |
-| Least bit-line differential at sae, fast mode | 179 mV | 141 mV (fs_1v98_0C) | 100 mV |
-| Least bit-line differential at sae, slow mode | 209 mV | 194 mV (sf_1v62_85C) | 100 mV |
-| Least differential with Cc and Cd x1.5, fast mode | | 184 mV (ss_1v62_0C), read correctly | correct reads |
-| Power, fast mode, a read every 20 ns | 0.326 mW | 0.411 mW (ff_1v98_0C) | 0.6 mW at tt |
-| Calibrated code, both modes | 1 | 1 over every run | |
-| Latch offset sigma, 30 samples | 7.7 mV | | 12 mV |
-| Retention at 85 C, worst pattern | 0.93 ms | 0.11 ms (sf_1v62_85C) | 1 ms (stretch) |
+| Figure | tt_1v80_27C | Worst corner | Limit | Source |
+|---|---|---|---|---|
+@FIGTABLE@
 
 | Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
 |---|---|---|---|
 | clk to wl_en | 0.14 ns | 0.21 ns | 0.11 ns |
-| Code 0's sae before the pair holds 20 mV | 73 ps | 94 ps | 58 ps |
-| sae to sae_b skew | 36 ps | 43 ps | 24 ps |
-| Word line below 0.3 V to sae falling | 0.77 ns | 1.22 ns | 0.54 ns |
+@CTLTABLE@
 
 clk to wl_en and the sae hold are from the control bench runs while designing
-(schematic, estimated line loads); the other two lines are from the CI run.
+(schematic, estimated line loads). The other lines are from the CI run.
 
-| Standby, CI run | Clock running, en low | Clock stopped |
+## Current
+
+| Macro current, VDD + VPP + VHALF | Clock running, en low | Clock stopped |
 |---|---|---|
-| tt_1v80_27C | 37.9 uA | 27.7 uA |
-| ss_1v62_0C | 28.8 uA | 20.4 uA |
-| ff_1v98_0C | 49.5 uA | 37.4 uA |
-| sf_1v62_85C | 33.0 uA | 24.0 uA |
-| fs_1v98_0C | 43.5 uA | 31.5 uA |
+@IDLETABLE@
 
-Both are the sum of the VDD, VPP and VHALF currents, taken from a transient.
-Nearly all of it is the delay line's bias, which runs all the time so that the
-first access after idle needs no settling.
+Idle currents are from the idle bench in the CI run (schematic, taken from a
+transient). Nearly all of it is the delay line's bias, which runs all the time so
+that the first access after idle needs no settling. In fast mode with a read
+every 20 ns the macro draws @POWERTT@ mW at tt_1v80_27C and @POWERFF@ mW at
+ff_1v98_0C (read_fast, transistors).
 
-The power figure excludes the calibration logic, which is digital in the
-transistor benches. Its power will come from the flow's report once the flow is
-built.
+The calibration logic is digital in the transistor benches, so its power comes
+from the stock flow's report on the routed logic (sky130hd, typical library,
+tt_025C_1v80): @FLOWPOWER@ mW with every input toggling once in ten cycles. With
+its registers holding after `ready`, which is how a user runs it, its clock tree
+and registers draw about 0.19 mW (the same flow, by hand while designing).
+Macro and logic together then come to about @TOTALPOWER@ mW at tt_1v80_27C,
+against the specification's 0.6 mW for the macro. The logic's registers are
+clocked every cycle after `ready`, and gating that clock is the first cut if the
+budget is needed.
 
-Noise is not simulated: ngspice's devices are silent in transient. The estimate
-is kT/C on a 50 fF bit-line, 0.3 mV rms, against a least differential of 100 mV.
-The latch's own input noise from .noise has not been run yet.
+## Calibration logic
+
+| Figure | Value | Limit |
+|---|---|---|
+@LOGICTABLE@
+
+The logic bench (benches/logic_tb.sv) runs the calibration logic around the
+real-number model in Icarus and checks the search, the guard step, a start above
+the sense point, the row rewrite after a failing read, `cal_fail` with a dead
+array and with code 15 as the first pass, a mode change while ready, a reset in
+the middle of a search, and the user port before and after `ready`. The flow
+(flow/run_flow.sh) is the stock OpenROAD flow on sky130hd at 50 MHz with a 5%
+derate, timed at ss_100C_1v60 and ff_n40C_1v95. The fast library stops at
+1.95 V, below the macro's 1.98 V.
+
+## Retention
+
+retention_ms is the longest hold after which one cell, aged among fresh
+neighbours in the pattern set, still reads correctly at the model's calibrated
+code in both modes, with three sigmas of the specification's 12 mV offset limit
+(36 mV) held against it. The retention deck gives the decay of a stored high and
+a stored low node while each line sits at the rail opposite to its cell half of
+every cycle, as reads and writes of other rows leave it, and the model finds the
+lowest high level and the highest low level that still read.
+
+| Corner, 85 C | Read at the calibrated code | Shared signal above 100 mV |
+|---|---|---|
+@RETTABLE@
+
+![Retention against temperature](plots/retention_temperature.png)
+
+The plot is from `make retention-temperature` (tt_1v80_27C at 0, 27, 55 and
+85 C, schematic and model) on aa4ef40. Retention falls by about three times every
+28 C. The stretch target of 1 ms at 85 C is missed at every corner except
+ff_1v98_0C and fs_1v98_0C, where the slow nfet or the high VDD help, so a
+refresh must reach every row within the figure of the hottest corner the part
+sees.
+
+## Noise
+
+ngspice's devices are silent in transient, so noise is an estimate. The
+latch_noise bench holds one line of a latch with its switches on and takes the
+input-referred noise of the other half from .noise over the regeneration
+bandwidth 1/(4 tau), with tau the line capacitance over g_mn + g_mp at VHALF. The
+kT/C of both lines, sampled at the end of precharge on 44 fF, is added in
+quadrature.
+
+| Corner | Latch input noise | kT/C, both lines | Total, rms |
+|---|---|---|---|
+@NOISETABLE@
+
+Figures from the CI run (schematic, an estimate). Against a least differential
+of 100 mV at sense enable the total is below 1 mV at every corner.
+
+## Bit-line arrangements
+
+The model compared the drawn folded bit-lines with folded lines twisted at
+mid-length and with open bit-lines, over the same pattern set, with
+`make bitline-study` (sweeps/study.toml) on aa4ef40. Twisted lines see both lines
+of a neighbouring pair, whose swings cancel, and keep only the coupling between
+the two lines of their own pair. Open lines have their partner in the other
+array and couple through Cc to a data line on each side. The failing scale is the
+least factor on Cc and Cd at which a read of the pattern set fails at the code
+calibrated without it, with the 36 mV offset allowance.
+
+@STUDYTABLE@
+
+Every arrangement calibrates to code 1 and reads the pattern set correctly at
+every corner. Twisting doubles the coupling margin of the drawn array (a read
+first fails at 48 times the extracted Cc and Cd against 24), while open lines
+fail at 2 to 3 times, which is why the drawn array is folded. The drawn array
+already holds 24 times its coupling, so twisting buys nothing that the
+specification's 1.5 asks for, at a cost in area and in shorts between
+non-adjacent lines.
+
+![Least differential against trim code](plots/bl_diff_code_fs_1v98_0C.png)
+
+The least differential at sae over the pattern set against the trim code, from
+the model with the block figures of the model bench at fs_1v98_0C in the CI run,
+where the stored 1 has the least signal (`python3 -m ormsense.plot_model`).
+
+![Trim code over the corners](plots/trim_codes.png)
+
+The calibrated code of every read run and mismatch sample in the CI run beside
+the model's choice at the same corner (`python3 -m ormsense.plot_figures`).
+
+![Read access against VDD](plots/access_vdd.png)
 
 ## Known limits
 
@@ -159,17 +283,19 @@ The latch's own input noise from .noise has not been run yet.
   0.71 ns or more before the pair holds 20 mV (tt_1v80_27C, `make sense-lead`,
   schematic), which is before the access starts. Code 1 is placed late enough
   that the differential there is at least 100 mV, with the least margin at
-  fs_1v98_0C (141 mV). doc/attempts/trim_range_start.md gives the three
-  attempts, and doc/failures.md the waveform.
-- At ss_1v62_0C the pair's lines equalize 50 to 90 mV above VHALF after a read
-  and both rise before sae, which costs the slowest stored 1 about half its
-  signal. The cause is not found yet.
-- Retention under the worst pattern (each line at the opposite rail half of
-  every cycle) is 0.11 to 7.48 ms at 85 C, below the 1 ms stretch target at the
-  corners with a fast nfet. A refresh must reach every row within that time.
+  fs_1v98_0C (@BLFS@ mV). doc/attempts/trim_range_start.md gives the three
+  attempts, and doc/failures.md the waveform. The model agrees: it passes code 0
+  at every corner for the same reason.
+- Retention at 85 C under the worst pattern is below the 1 ms stretch target at
+  most corners (table above). A refresh must reach every row within that time.
 - The drawn line is 43 fF of wire to ground, against 35 fF planned for the whole
   line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
-- The latch takes up to 1.14 ns from sae to a half-rail differential at
-  ss_1v62_0C on the drawn core3 (CI run of b772d06, extracted), against 0.9 ns
-  to full swing in the access budget. The fast access at ss is still 2.82 ns
-  against 6 ns.
+- The latch takes up to @SENSE3@ ns from sae to a half-rail differential at
+  ss_1v62_0C on the drawn core3 (core3_sense, extracted), against 0.9 ns to full
+  swing in the access budget. The fast access at ss is still @ACCSS@ ns against
+  6 ns.
+- At the crossed corner ff_1v62_85C the output receivers leak 22 nA with the
+  lines at VHALF, against the project's 10 nA row (doc/crossed_corners.md).
+- The model gives a stored 0 about 25 mV less signal than the transistors do
+  (doc/attempts/model_sense_time.md), which errs on the safe side for its choice
+  of code.

@@ -331,3 +331,14 @@ operating point settled on the other (bl at 31 mV). The free line is now held at
 VHALF by a 10 H inductor, open above 1 MHz, so the noise is taken where
 regeneration starts. A save list in the control block also dropped the noise
 vectors, so the deck saves everything before the noise analysis.
+
+**The model's switch measure failed in mismatch samples.** The turn-on of the
+latch's switches was measured with the lines held 2 mV apart, and in three of
+the ten mismatch samples of the first CI run the latch's own offset drew more
+current than 2 mV, so the conductance came out negative and the run stopped.
+The latch is now held 2 mV apart one way and then the other, and the mean of the
+two drops the offset.
+
+**The latch noise bench did not run in CI.** signoff runs only benches that a
+row uses, so the first CI run skipped latch_noise. The bench now has the project
+row latch_noise_total.
