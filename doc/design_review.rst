@@ -250,7 +250,7 @@ output latch and the read benches, and brought the drawn core3.
        the read runs (figures within 1.1% of trtol 1). A leaner word-line
        driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README. Still over: @CICPU@ CPU minutes in the CI run of aa4ef40 (ci_cpu
+       README. Still over: 261 CPU minutes in the CI run of 04684a4 (ci_cpu
        in signoff/pending, four attempts in doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a

@@ -45,16 +45,16 @@ restored, and then the pair is equalized to VHALF.
 ![Read access of row 0, fast mode, tt_1v80_27C](plots/access_tt_1v80_27C.png)
 
 The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
-0xFF), from the read_fast run at tt_1v80_27C of the CI run of aa4ef40
+0xFF), from the read_fast run at tt_1v80_27C of the CI run of 04684a4
 (schematic with the drawn core3's extracted line loads), plotted by
 `python3 -m ormsense.plot_access`. Times are from the rising `clk` edge.
 
 | Event, fast mode, tt_1v80_27C | Time from clk |
 |---|---|
-| wl_en rises | @WLEN@ ns |
-| Word line 0 at VPP/2 | @WL@ ns |
-| sae at VDD/2 (code 1) | @SAE@ ns |
-| dout0 at VDD/2 | @DOUT@ ns |
+| wl_en rises | 0.12 ns |
+| Word line 0 at VPP/2 | 0.45 ns |
+| sae at VDD/2 (code 1) | 0.90 ns |
+| dout0 at VDD/2 | 1.89 ns |
 
 A write is the same cycle with the write driver on from the latched `din`, so
 the bit-lines are at the rails before the word line opens. The write driver is
@@ -86,6 +86,13 @@ rises. If code 15 fails, or is the first to pass, the logic stays at code 15 wit
 `cal_fail` and `ready` both set, so the part can still be used at its slowest
 sense timing.
 
+A search that passes its first code takes two cycles of reset synchronisation,
+2 settle cycles, 16 writes and 16 reads, and each failing code adds a rewrite and
+up to 16 reads. From code 0 in fast mode `ready` rose 0.73 us after reset release
+in every read_fast run of the CI run of 04684a4 (schematic).
+Leave `start_code` at 0 unless the part's code is known from an earlier
+calibration at the same temperature and supplies.
+
 A change of `mode` while `ready` is high reruns the whole calibration. This
 overwrites the whole array with the pattern set, so user data is lost. Refresh is
 the user's job: every row must be read within the retention time.
@@ -94,7 +101,7 @@ The trim is set at one temperature and supply, and the part is used over others.
 The drift bench calibrates at one end of the ranges (0 C, 1.62 V, VPP 3.3 V) and
 reads at the other (85 C, 1.98 V, VPP 3.6 V), both ways. The sense point moves
 against the delay at the calibrated code by at most 0.64 of a fast step
-(sf_1v62_85C, drift bench in the final CI run, schematic), so the one guard
+(sf_1v62_85C, drift bench in the CI run of 04684a4, schematic), so the one guard
 step covers it and no recalibration is needed
 when temperature and supplies move within their ranges. A mode change or a reset
 recalibrates.
@@ -121,9 +128,13 @@ model's choice.
 
 | Corner | Transistors, row 0 / row 1 | Model | Error | Model's code, fast / slow | Transistors' code |
 |---|---|---|---|---|---|
-@MODELTABLE@
+| tt_1v80_27C | 0.502 / 0.530 ns | 0.502 / 0.527 ns | 0.6% | 1 / 1 | 1 / 1 |
+| ss_1v62_0C | 0.725 / 0.973 ns | 0.697 / 0.986 ns | 3.9% | 1 / 1 | 1 / 1 |
+| ff_1v98_0C | 0.375 / 0.378 ns | 0.357 / 0.355 ns | 5.9% | 1 / 1 | 1 / 1 |
+| sf_1v62_85C | 0.654 / 0.693 ns | 0.667 / 0.716 ns | 3.2% | 1 / 1 | 1 / 1 |
+| fs_1v98_0C | 0.403 / 0.401 ns | 0.406 / 0.399 ns | 0.7% | 1 / 1 | 1 / 1 |
 
-Figures from the model bench and the read runs of the CI run of aa4ef40 (the
+Figures from the model bench and the read runs of the CI run of 04684a4 (the
 transistor times on the extracted core3, the codes of the read runs on the
 schematic with its loads). The limit on the error is 15%.
 
@@ -135,7 +146,7 @@ schematic with its loads). The limit on the error is 15%.
 | Slow | 0.22 ns | 0.593 ns | 10.24 ns |
 
 Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
-b772d06 (schematic), measured from the delay line's input. Both ranges run the
+04684a4 (schematic), measured from the delay line's input. Both ranges run the
 same ramp current, and the slow range adds twice each trim load behind a switch,
 so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
 step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
@@ -149,39 +160,56 @@ within 14.6 ns of the supply at every corner.
 
 Macro figures are from the schematic with the drawn core3's extracted line
 loads, core3's own figures are from its extracted netlist, and the rest say
-where they come from. All are printed by the CI run of commit aa4ef40, and the
+where they come from. All are printed by the CI run of commit 04684a4, and the
 README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit | Source |
 |---|---|---|---|---|
-@FIGTABLE@
+| Read access, fast mode | 2.00 ns | 2.82 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
+| Read access, slow mode | 2.25 ns | 3.06 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
+| Least bit-line differential at sae, fast mode | 179 mV | 141 mV (fs_1v98_0C) | 100 mV | read_fast, schematic |
+| Least bit-line differential at sae, slow mode | 209 mV | 194 mV (sf_1v62_85C) | 100 mV | read_slow, schematic |
+| Wrong bits with Cc and Cd x1.5, fast mode | | 0 (ss_1v62_0C) | 0 | read_coupled, schematic |
+| Wrong bits over ten mismatch samples | 0 (tt_1v80_27C) | | 0 | core_mismatch, extracted core3 |
+| Power, fast mode, a read every 20 ns | 0.326 mW | 0.411 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
+| Calibrated code, both modes | 1 | 1 over every run | | read runs, schematic |
+| Latch offset sigma, 30 samples | 7.7 mV | | 12 mV | latch_offset, schematic |
+| Model's sense time against core3 | 0.6% | 5.9% (ff_1v98_0C) | 15% | model bench, model and extracted |
+| Retention at 85 C, read at the calibrated code | 0.978 ms | 0.122 ms (sf_1v62_85C) | 1 ms (stretch) | retention, schematic and model |
+| Drift of the sense point, 0 to 85 C | 0.28 steps | 0.64 steps (sf_1v62_85C) | 1 step | drift, schematic |
+| core3 differential at sae 1 ns after the word line | 188 mV | 164 mV (sf_1v62_85C) | 100 mV | core3_sense, extracted |
 
 | Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
 |---|---|---|---|
 | clk to wl_en | 0.14 ns | 0.21 ns | 0.11 ns |
-@CTLTABLE@
+| Code 0's sae before the pair holds 20 mV | 72 ps | 92 ps | 56 ps |
+| sae to sae_b skew | 36 ps | 43 ps | 24 ps |
 
-clk to wl_en and the sae hold are from the control bench runs while designing
-(schematic, estimated line loads). The other lines are from the CI run.
+clk to wl_en is from the control bench runs while designing (schematic,
+estimated line loads). The other lines are from the CI run of 04684a4.
 
 ## Current
 
 | Macro current, VDD + VPP + VHALF | Clock running, en low | Clock stopped |
 |---|---|---|
-@IDLETABLE@
+| tt_1v80_27C | 37.9 uA | 27.7 uA |
+| ss_1v62_0C | 28.8 uA | 20.4 uA |
+| ff_1v98_0C | 49.5 uA | 37.4 uA |
+| sf_1v62_85C | 33.0 uA | 24.0 uA |
+| fs_1v98_0C | 43.5 uA | 31.5 uA |
 
 Idle currents are from the idle bench in the CI run (schematic, taken from a
 transient). Nearly all of it is the delay line's bias, which runs all the time so
 that the first access after idle needs no settling. In fast mode with a read
-every 20 ns the macro draws @POWERTT@ mW at tt_1v80_27C and @POWERFF@ mW at
+every 20 ns the macro draws 0.326 mW at tt_1v80_27C and 0.411 mW at
 ff_1v98_0C (read_fast, transistors).
 
 The calibration logic is digital in the transistor benches, so its power comes
 from the stock flow's report on the routed logic (sky130hd, typical library,
-tt_025C_1v80): @FLOWPOWER@ mW with every input toggling once in ten cycles. With
+tt_025C_1v80): 0.34 mW with every input toggling once in ten cycles. With
 its registers holding after `ready`, which is how a user runs it, its clock tree
-and registers draw about 0.19 mW (the same flow, by hand while designing).
-Macro and logic together then come to about @TOTALPOWER@ mW at tt_1v80_27C,
+and registers draw 0.19 mW (power_ready_mw of the flow bench in the same run).
+Macro and logic together then come to about 0.52 mW at tt_1v80_27C,
 against the specification's 0.6 mW for the macro. The logic's registers are
 clocked every cycle after `ready`, and gating that clock is the first cut if the
 budget is needed.
@@ -190,7 +218,13 @@ budget is needed.
 
 | Figure | Value | Limit |
 |---|---|---|
-@LOGICTABLE@
+| Failed checks of the logic bench | 0 | 0 |
+| Unknown output bits after reset (Icarus) | 0 | 0 |
+| Violations after detailed routing | 0 | 0 |
+| Worst setup slack, slow and fast, 5% derate | 0.112 ns | at least 0 |
+| Worst hold slack, slow and fast, 5% derate | 0.172 ns | at least 0 |
+| Power at tt_025C_1v80, inputs toggling once in ten cycles | 0.336 mW | |
+| Power at tt_025C_1v80, registers holding after ready | 0.190 mW | |
 
 The logic bench (benches/logic_tb.sv) runs the calibration logic around the
 real-number model in Icarus and checks the search, the guard step, a start above
@@ -213,16 +247,20 @@ lowest high level and the highest low level that still read.
 
 | Corner, 85 C | Read at the calibrated code | Shared signal above 100 mV |
 |---|---|---|
-@RETTABLE@
+| tt_1v80_27C | 0.978 ms | 0.927 ms |
+| ss_1v62_0C | 3.12 ms | 2.94 ms |
+| ff_1v98_0C | 0.306 ms | 0.283 ms |
+| sf_1v62_85C | 0.122 ms | 0.106 ms |
+| fs_1v98_0C | 7.39 ms | 7.48 ms |
 
 ![Retention against temperature](plots/retention_temperature.png)
 
 The plot is from `make retention-temperature` (tt_1v80_27C at 0, 27, 55 and
-85 C, schematic and model) on aa4ef40. Retention falls by about three times every
-28 C. The stretch target of 1 ms at 85 C is missed at every corner except
-ff_1v98_0C and fs_1v98_0C, where the slow nfet or the high VDD help, so a
-refresh must reach every row within the figure of the hottest corner the part
-sees.
+85 C, schematic and model) on the tree of aa4ef40. Retention falls by about
+three times every 28 C. The stretch target of 1 ms at 85 C is met at ss_1v62_0C
+and fs_1v98_0C, where the nfet is slow, and missed at the other corners, down to
+0.12 ms at sf_1v62_85C, where the fast nfet leaks most. A refresh must reach
+every row within the figure of the hottest corner the part sees.
 
 ## Noise
 
@@ -235,7 +273,11 @@ quadrature.
 
 | Corner | Latch input noise | kT/C, both lines | Total, rms |
 |---|---|---|---|
-@NOISETABLE@
+| tt_1v80_27C | 0.46 mV | 0.43 mV | 0.64 mV |
+| ss_1v62_0C | 0.44 mV | 0.41 mV | 0.61 mV |
+| ff_1v98_0C | 0.43 mV | 0.41 mV | 0.60 mV |
+| sf_1v62_85C | 0.51 mV | 0.47 mV | 0.70 mV |
+| fs_1v98_0C | 0.43 mV | 0.41 mV | 0.59 mV |
 
 Figures from the CI run (schematic, an estimate). Against a least differential
 of 100 mV at sense enable the total is below 1 mV at every corner.
@@ -244,14 +286,30 @@ of 100 mV at sense enable the total is below 1 mV at every corner.
 
 The model compared the drawn folded bit-lines with folded lines twisted at
 mid-length and with open bit-lines, over the same pattern set, with
-`make bitline-study` (sweeps/study.toml) on aa4ef40. Twisted lines see both lines
+`make bitline-study` (sweeps/study.toml) on the tree of aa4ef40. Twisted lines see both lines
 of a neighbouring pair, whose swings cancel, and keep only the coupling between
 the two lines of their own pair. Open lines have their partner in the other
 array and couple through Cc to a data line on each side. The failing scale is the
 least factor on Cc and Cd at which a read of the pattern set fails at the code
 calibrated without it, with the 36 mV offset allowance.
 
-@STUDYTABLE@
+| Corner | Arrangement | Code, fast / slow | Least differential at sae, fast / slow | Failing scale, fast / slow |
+|---|---|---|---|---|
+| tt_1v80_27C | folded | 1 / 1 | 190 / 221 mV | 24 / 24 |
+| tt_1v80_27C | twisted | 1 / 1 | 192 / 222 mV | 48 / 48 |
+| tt_1v80_27C | open | 1 / 1 | 177 / 207 mV | 3 / 3 |
+| ss_1v62_0C | folded | 1 / 1 | 210 / 228 mV | 24 / 24 |
+| ss_1v62_0C | twisted | 1 / 1 | 212 / 230 mV | 48 / 48 |
+| ss_1v62_0C | open | 1 / 1 | 197 / 215 mV | 3 / 3 |
+| ff_1v98_0C | folded | 1 / 1 | 210 / 228 mV | 24 / 24 |
+| ff_1v98_0C | twisted | 1 / 1 | 212 / 230 mV | 48 / 48 |
+| ff_1v98_0C | open | 1 / 1 | 196 / 213 mV | 3 / 3 |
+| sf_1v62_85C | folded | 1 / 1 | 194 / 209 mV | 24 / 24 |
+| sf_1v62_85C | twisted | 1 / 1 | 196 / 210 mV | 48 / 48 |
+| sf_1v62_85C | open | 1 / 1 | 182 / 196 mV | 3 / 3 |
+| fs_1v98_0C | folded | 1 / 1 | 168 / 214 mV | 24 / 24 |
+| fs_1v98_0C | twisted | 1 / 1 | 170 / 216 mV | 48 / 48 |
+| fs_1v98_0C | open | 1 / 1 | 154 / 199 mV | 2 / 3 |
 
 Every arrangement calibrates to code 1 and reads the pattern set correctly at
 every corner. Twisting doubles the coupling margin of the drawn array (a read
@@ -274,6 +332,16 @@ the model's choice at the same corner (`python3 -m ormsense.plot_figures`).
 
 ![Read access against VDD](plots/access_vdd.png)
 
+## Drawn core
+
+![core3 as drawn](plots/core3.png)
+
+core3 holds three adjacent pairs with their 48 cells, six reference cells,
+precharge, write drivers and latches, drawn in Magic from the kit's device
+generators (layout/core3.tcl). It is DRC and LVS clean, and its extracted
+netlist gives Cc, Cd, the line capacitance and the wire resistance that every
+read of the full array takes (signoff/core3.toml, CI run of 04684a4).
+
 ## Known limits
 
 - Every read run and every mismatch sample passes its search at code 0 and
@@ -283,19 +351,21 @@ the model's choice at the same corner (`python3 -m ormsense.plot_figures`).
   0.71 ns or more before the pair holds 20 mV (tt_1v80_27C, `make sense-lead`,
   schematic), which is before the access starts. Code 1 is placed late enough
   that the differential there is at least 100 mV, with the least margin at
-  fs_1v98_0C (@BLFS@ mV). doc/attempts/trim_range_start.md gives the three
+  fs_1v98_0C (141 mV). doc/attempts/trim_range_start.md gives the three
   attempts, and doc/failures.md the waveform. The model agrees: it passes code 0
   at every corner for the same reason.
 - Retention at 85 C under the worst pattern is below the 1 ms stretch target at
-  most corners (table above). A refresh must reach every row within that time.
+  three of the five corners (table above). A refresh must reach every row within that time.
 - The drawn line is 43 fF of wire to ground, against 35 fF planned for the whole
   line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
-- The latch takes up to @SENSE3@ ns from sae to a half-rail differential at
+- The latch takes up to 1.14 ns from sae to a half-rail differential at
   ss_1v62_0C on the drawn core3 (core3_sense, extracted), against 0.9 ns to full
-  swing in the access budget. The fast access at ss is still @ACCSS@ ns against
+  swing in the access budget. The fast access at ss is still 2.82 ns against
   6 ns.
-- At the crossed corner ff_1v62_85C the output receivers leak 22 nA with the
-  lines at VHALF, against the project's 10 nA row (doc/crossed_corners.md).
+- At the crossed corner ff_1v62_85C the output latch leaks 22 nA with the
+  lines at VHALF (62 nA with q at 0), against the project's 10 nA row, through
+  its minimum-length pfets (doc/crossed_corners.md). High-threshold pfets fix it
+  in a trial copy and are not adopted yet.
 - The model gives a stored 0 about 25 mV less signal than the transistors do
   (doc/attempts/model_sense_time.md), which errs on the safe side for its choice
   of code.

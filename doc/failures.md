@@ -277,8 +277,16 @@ rows grew from 5.0 to 6.6 um.
 line at the opposite rail half of every cycle, a stored 1 leaks through its
 access device at Vgs = 0 (297 pA at sf_1v62_85C against 82 fA with the line at
 VHALF), and retention falls to 0.11 ms at sf_1v62_85C. Not fixed. An access
-device of L 1 um cut the leakage 14 times and gave 1.26 ms in a trial copy, at a
-cost in charge sharing and write speed that is not simulated yet.
+device of L 1 um cut the leakage 14 times and gave 1.26 ms in a trial copy; the
+next note gives what it costs.
+
+**A longer access device fails the differential row.** An access device of
+L 1 um cut the leakage at Vgs = 0 from 315 to 22 pA at sf_1v62_85C and gave
+1.37 ms of retention in a trial copy, but it halves the drive, and with the
+calibration still stopping at code 1 the pair held only 60 mV at sae at
+fs_1v98_0C against the 100 mV row. A wider capacitor on top did not help, since
+it slows the sharing too. Not fixed; a longer cell needs a later sense code
+(doc/attempts/retention_stretch.md).
 
 ## Model
 
@@ -342,3 +350,19 @@ two drops the offset.
 **The latch noise bench did not run in CI.** signoff runs only benches that a
 row uses, so the first CI run skipped latch_noise. The bench now has the project
 row latch_noise_total.
+
+## Output latch
+
+**Receiver leakage at a crossed corner.** At ff_1v62_85C the output latch drew
+22 nA with the lines at VHALF, against the project's 10 nA row. The cause is the
+minimum-length pfet_01v8, which in the kit's ff model at 85 C leaks 19.5 nA per
+0.84 um, about 30 times the sf figure, and the latch and its pin buffer have
+five of them. High-threshold pfets, with the latch pfets widened to keep the
+write ratio, gave 0.15 nA in a trial copy (doc/attempts/crossed_out_latch_leakage.md).
+Not adopted yet.
+
+**Receiver current taken in one held state only.** The out_latch bench measures
+the current after a read of 1. With q at 0 the latch draws about three times
+more (62 nA at ff_1v62_85C, 2.3 nA at ff_1v98_0C, by operating point). The bench
+is to hold a 0 in its current window too (out_latch_held_zero in
+signoff/pending).

@@ -10,6 +10,8 @@ item stays in signoff/pending as ci_cpu, unmet.
 ## Best figure
 
 203 CPU minutes, CI run of 07c9877. The CI runs of 39b3a6a and b772d06, on the same circuits, took 249 and 246.
+The CI run of 04684a4, which adds the model, the retention read, the logic bench
+and the flow, took 261.
 
 ## Attempt 1: fewer devices and fewer cycles
 
@@ -84,15 +86,13 @@ CPU is in the README.
 
 ## What is left
 
-Each read run spends about three quarters of its time loading devices, so the
-next cuts are in devices:
-
-| Lever | Devices or time | Estimated cut of the whole run |
-|---|---|---|
-| A leaner word-line driver with the fall of the present one | 334 to about 210 transistors, in every read run and sample | 10% of the read runs, about 19 minutes |
-| Bench input drivers as kit inv_1 behind an inverting bridge | 114 to 76 transistors | 3%, about 5 minutes |
-| core3's extraction with fewer resistor segments (contacts, straps) | factor time is 30% of a mismatch sample | about 10 minutes |
-
-Together these come to about 34 minutes against the 49 that the last run was
-over, so they are not enough on their own on a machine in the state of that
-run. A measurement on two cores, as CI may have them, is also still to be made.
+The CI run of 04684a4, with the model, its bench and its block simulations in
+every read run, the retention read, the latch noise bench, the logic bench and
+the flow, took 261 CPU minutes with two other jobs on the machine. The CI run of
+aa4ef40 on the same circuits took 239.5 with the machine nearly to itself, with
+three mismatch samples stopped early, so the tree needs about 260. Three
+quarters of it are the 21 transistor read runs and mismatch samples, whose time
+is device load. The levers that remain either change what is judged (a
+capacitance-only core3, about 39 minutes) or need a new circuit that keeps the
+word line's power and power-up rows (a leaner word-line driver, about 8% of a
+read run). Neither alone reaches 200.
