@@ -323,7 +323,10 @@ non-adjacent lines.
 
 The least differential at sae over the pattern set against the trim code, from
 the model with the block figures of the model bench at fs_1v98_0C in the CI run,
-where the stored 1 has the least signal (`python3 -m ormsense.plot_model`).
+where the stored 1 has the least signal (`python3 -m ormsense.plot_model`). At
+code 1 the model gives 168 mV in fast mode, while the read_fast run of the
+transistors at the same corner gives 141 mV, so the model is about 27 mV
+optimistic for the slowest stored 1.
 
 ![Trim code over the corners](plots/trim_codes.png)
 
