@@ -78,7 +78,7 @@ save bl blb ole q dout vdd vddl i(vddl)
 tran 20p 120n
 
 * A failed measure keeps its preset and is caught below.
-foreach name supply q0 q1 q2 q3 q4 q5 d0 d1 d2 d3 d4 d5 t0 t1 t2 t5 i_vhalf i_write
+foreach name supply q0 q1 q2 q3 q4 q5 d0 d1 d2 d3 d4 d5 t0 t1 t2 t5 i_vhalf i_vhalf_zero i_write
   let $name = 1e6
 end
 meas tran supply find v(vdd) at=1n > /dev/null
@@ -100,9 +100,12 @@ meas tran t1 trig v(ole) val=$&half rise=2 targ v(dout) val=$&half fall=1 > /dev
 meas tran t2 trig v(ole) val=$&half rise=3 targ v(dout) val=$&half rise=2 > /dev/null
 meas tran t5 trig v(ole) val=$&half rise=4 targ v(dout) val=$&half fall=2 > /dev/null
 
-* supply current of the latch: lines at VHALF with ole low, and lines at the rails
-* during the write with ole low
+* supply current of the latch: lines at VHALF with ole low, holding 1 and then 0, and
+* lines at the rails during the write with ole low
+* The latch holds a 1 in the first window and a 0 in the second, after the read of
+* row 1, and each state leaks through different devices.
 meas tran i_vhalf avg i(vddl) from=85n to=100n > /dev/null
+meas tran i_vhalf_zero avg i(vddl) from=37n to=43n > /dev/null
 meas tran i_write avg i(vddl) from=70n to=74n > /dev/null
 
 if supply > 1e5 or q0 > 1e5 or q1 > 1e5 or q2 > 1e5 or q3 > 1e5 or q4 > 1e5 or q5 > 1e5
@@ -113,7 +116,7 @@ if d0 > 1e5 or d1 > 1e5 or d2 > 1e5 or d3 > 1e5 or d4 > 1e5 or d5 > 1e5
   echo out_latch: a measure failed
   quit 1
 end
-if t0 > 1e5 or t1 > 1e5 or t2 > 1e5 or t5 > 1e5 or i_vhalf > 1e5 or i_write > 1e5
+if t0 > 1e5 or t1 > 1e5 or t2 > 1e5 or t5 > 1e5 or i_vhalf > 1e5 or i_vhalf_zero > 1e5 or i_write > 1e5
   echo out_latch: a measure failed
   quit 1
 end
@@ -132,10 +135,17 @@ if t5 > worst
   let worst = t5
 end
 let ole_to_dout_ns = worst*1e9
-let idd_vhalf_na = -i_vhalf*1e9
+let idd_vhalf_one_na = -i_vhalf*1e9
+let idd_vhalf_zero_na = -i_vhalf_zero*1e9
+let idd_vhalf_na = idd_vhalf_one_na
+if idd_vhalf_zero_na > idd_vhalf_na
+  let idd_vhalf_na = idd_vhalf_zero_na
+end
 let idd_write_na = -i_write*1e9
 echo out_errors = $&errors
 echo ole_to_dout_ns = $&ole_to_dout_ns
+echo idd_vhalf_one_na = $&idd_vhalf_one_na
+echo idd_vhalf_zero_na = $&idd_vhalf_zero_na
 echo idd_vhalf_na = $&idd_vhalf_na
 echo idd_write_na = $&idd_write_na
 .endc

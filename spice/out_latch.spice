@@ -17,34 +17,37 @@ xrc_gate qt ole mid_c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * latch
-* Minimum devices. At fs_1v98_0C, where the nfet is slow and the pfet fast, the stack of
-* two 0.84 um nfets still carries nearly three times the current of a 0.42 um pfet at
+* Every pfet of the latch and its buffers is high-threshold, because a minimum-length
+* pfet_01v8 leaks about 19.5 nA per 0.84 um at ff and 85 C, which held the latch at 22 to
+* 62 nA with the lines at VHALF. The latch pfets are 0.63 um to keep the slow edge: at
+* fs_1v98_0C the stack of two 0.84 um nfets still carries 2.5 times their current at
 * mid-supply. Once the latch flips, that pfet is off and no current flows.
 xlt_n qt qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlt_p qt qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlt_p qt qb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
++ ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xlb_n qb qt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlb_p qb qt VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlb_p qb qt VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
++ ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
 * q to the calibration logic
 * qb and qt each drive one gate of this size, so the latch flips alike both ways.
 xq_n q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xq_p q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xq_p q qb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pin buffer
-* The last stage drives a kit inv_1 and 10 fF at the pin.
+* The last stage drives a kit inv_1 and 10 fF at the pin, and its pfet is 1.5 times the
+* standard-threshold size so that dout still rises within 0.6 ns of ole at ss_1v62_0C.
 xd1_n dout_b qt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1_p dout_b qt VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xd1_p dout_b qt VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2_n dout dout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd2_p dout dout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xd2_p dout dout_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15
++ ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 .ends out_latch
