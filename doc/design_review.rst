@@ -237,9 +237,11 @@ output latch and the read benches, and brought the drawn core3.
        with the lines at VHALF, 0.58 mW at ff for sixteen.
      - Risks power and standby current
      - Receivers gated by ole, with no path while ole is low. The output latch
-       fell from 46 to 14 transistors a bit.
-     - Rows out_latch_receiver_current, idle_clock and idle_stopped at every
-       corner, and power_fast.
+       fell from 46 to 14 transistors a bit, and its pfets are high-threshold,
+       since minimum-length standard pfets leaked 22 to 62 nA at the crossed
+       corner ff_1v62_85C.
+     - Rows out_latch_receiver_current (holding 1 and holding 0), idle_clock
+       and idle_stopped at every corner, and power_fast.
    * - RV-5
      - One read run was about 1,000 s of CPU and the whole CI about 380 CPU
        minutes, three hours on two cores.
@@ -250,7 +252,7 @@ output latch and the read benches, and brought the drawn core3.
        the read runs (figures within 1.1% of trtol 1). A leaner word-line
        driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README. Still over: 261 CPU minutes in the CI run of 04684a4 (ci_cpu
+       README. Still over: 242.6 CPU minutes in the CI run of 64f77da (ci_cpu
        in signoff/pending, four attempts in doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a

@@ -42,7 +42,7 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit 04684a4 (`.ci/run` on a
+The figures below were printed by the CI run of commit 64f77da (`.ci/run` on a
 clean clone, both sign-off configurations). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
 middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
@@ -54,17 +54,17 @@ below).
 
 | Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | model code | start | cal_code | failed_codes |
 |---|---|---|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 179 | 2.00 | 0.326 | 1 | 0 | 1 | 0 |
-| read_fast, ss_1v62_0C | 0 | 0 | 194 | 2.82 | 0.265 | 1 | 0 | 1 | 0 |
-| read_fast, ff_1v98_0C | 0 | 0 | 191 | 1.52 | 0.411 | 1 | 0 | 1 | 0 |
-| read_fast, sf_1v62_85C | 0 | 0 | 184 | 2.50 | 0.285 | 1 | 0 | 1 | 0 |
-| read_fast, fs_1v98_0C | 0 | 0 | 141 | 1.65 | 0.391 | 1 | 0 | 1 | 0 |
-| read_slow, tt_1v80_27C | 0 |  | 209 | 2.25 | 0.191 | 1 | 0 | 1 | 0 |
-| read_slow, ss_1v62_0C | 0 |  | 218 | 3.06 | 0.151 | 1 | 0 | 1 | 0 |
-| read_slow, ff_1v98_0C | 0 |  | 206 | 1.78 | 0.247 | 1 | 0 | 1 | 0 |
-| read_slow, sf_1v62_85C | 0 |  | 194 | 2.82 | 0.165 | 1 | 0 | 1 | 0 |
-| read_slow, fs_1v98_0C | 0 |  | 200 | 1.86 | 0.231 | 1 | 0 | 1 | 0 |
-| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 184 | 2.82 | 0.267 | 1 | 0 | 1 | 0 |
+| read_fast, tt_1v80_27C | 0 | 0 | 179 | 2.02 | 0.328 | 1 | 0 | 1 | 0 |
+| read_fast, ss_1v62_0C | 0 | 0 | 194 | 2.85 | 0.266 | 1 | 0 | 1 | 0 |
+| read_fast, ff_1v98_0C | 0 | 0 | 191 | 1.52 | 0.413 | 1 | 0 | 1 | 0 |
+| read_fast, sf_1v62_85C | 0 | 0 | 184 | 2.51 | 0.286 | 1 | 0 | 1 | 0 |
+| read_fast, fs_1v98_0C | 0 | 0 | 141 | 1.65 | 0.393 | 1 | 0 | 1 | 0 |
+| read_slow, tt_1v80_27C | 0 |  | 209 | 2.26 | 0.192 | 1 | 0 | 1 | 0 |
+| read_slow, ss_1v62_0C | 0 |  | 218 | 3.09 | 0.152 | 1 | 0 | 1 | 0 |
+| read_slow, ff_1v98_0C | 0 |  | 206 | 1.79 | 0.248 | 1 | 0 | 1 | 0 |
+| read_slow, sf_1v62_85C | 0 |  | 194 | 2.83 | 0.165 | 1 | 0 | 1 | 0 |
+| read_slow, fs_1v98_0C | 0 |  | 200 | 1.87 | 0.232 | 1 | 0 | 1 | 0 |
+| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 184 | 2.85 | 0.268 | 1 | 0 | 1 | 0 |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
@@ -90,7 +90,7 @@ differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
 | 6 | 0 | 189 | 1 | 0 | 1 | 0 |
 | 7 | 0 | 210 | 1 | 0 | 1 | 0 |
 | 8 | 0 | 185 | 1 | 0 | 1 | 0 |
-| 9 | 0 | 186 | 1 | 0 | 1 | 0 |
+| 9 | 0 | 187 | 1 | 0 | 1 | 0 |
 | 10 | 0 | 201 | 1 | 0 | 1 | 0 |
 
 | Other figure | Value | Limit | Run |
@@ -103,7 +103,7 @@ differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
 | Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.64 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
 | Code 0's sae before the pair holds 20 mV, fast range | 0.056 ns (ff_1v98_0C) least | at least 0 | control, schematic |
 | Idle current, clock stopped / running | 37.4 / 49.5 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
-| Output receiver current with the lines at VHALF | 0.77 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
+| Output receiver current with the lines at VHALF | 0.09 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
 | Highest word line while VDD and VPP ramp, either order | 0.196 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
 | core3 bit-line differential at sense enable 1 ns after the word line | 164 mV (sf_1v62_85C) least | at least 100 mV | core3_sense, extracted |
 | core3 latch lean with no signal | 0.91 to 5.09 mV | within 10 mV | core3_sense, extracted |
@@ -114,7 +114,7 @@ differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
 In that run both configurations, signoff/ormsense.toml and signoff/core3.toml,
 ended SIGNOFF PASS; the stretch row retention is printed and gates nothing.
 signoff/pending lists what is not met: the trim that rejects no code, the
-retention stretch, the CI's CPU and two findings on the output latch.
+retention stretch and the CI's CPU.
 doc/crossed_corners.md has each block's shortest bench at four crossed corners.
 
 ![read_fast at tt_1v80_27C](doc/plots/read_fast_tt_1v80_27C.png)
@@ -159,30 +159,27 @@ means that all that failed is listed in signoff/pending.
 
 CI may run on a machine with 2 cores and has 120 minutes, so the whole
 `.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
-04684a4 took 261 CPU minutes on 8 cores (user 15,515 s plus system 158 s,
-43 minutes of wall time), measured by `/usr/bin/time` around `bash .ci/run`;
-`.ci/run` also prints its own `times` at the end. Two other jobs of up to two
-simulations each shared the machine for most of it, so the load stood at 10 to
-11 on 8 cores. The CI run of aa4ef40, the same tree but for the model's latch
-deck and the latch noise row, took 239.5 CPU minutes (user 14,216 s plus system
-153 s, 33 minutes) with the machine nearly to itself, but three of its mismatch
-samples stopped in their model extraction within seconds (doc/failures.md), and
-full samples would have added about 26 minutes, so the tree needs about 260 CPU
-minutes either way. The run is over the budget, and stays listed as ci_cpu in
-signoff/pending (four attempts in doc/attempts/ci_cpu.md).
+64f77da took 242.6 CPU minutes on 8 cores (user 14,411 s plus system 143 s,
+34 minutes of wall time) with the machine to itself, measured by
+`/usr/bin/time` around `bash .ci/run`; `.ci/run` also prints its own `times`
+at the end. The run of 04684a4, the same tree but for the output latch, took
+261 CPU minutes while two other jobs of up to two simulations each shared the
+machine (load 10 to 11 on 8 cores). The run is over the budget by 43 minutes,
+and stays listed as ci_cpu in signoff/pending (four attempts in
+doc/attempts/ci_cpu.md).
 
 | Bench | Runs | CPU a run | CPU in all | Budget |
 |---|---|---|---|---|
-| read_fast | 5 | 8.5 to 9.0 min | 44 min | 33 min |
-| read_slow | 5 | 8.0 to 8.3 min | 40 min | 30 min |
-| read_coupled | 1 | 7.8 min | 8 min | 6 min |
-| core_mismatch | 10 | 8.2 to 9.4 min | about 89 min | 65 min |
+| read_fast | 5 | 7.5 to 8.5 min | 39 min | 33 min |
+| read_slow | 5 | 6.8 to 7.2 min | 35 min | 30 min |
+| read_coupled | 1 | 6.8 min | 7 min | 6 min |
+| core_mismatch | 10 | 7.7 to 8.4 min | 80 min | 65 min |
 | The model's block simulations and search in each read run | 21 | 0.2 to 0.3 min | 5 min | 4 min |
 | model | 5 | 0.4 to 0.5 min | 2 min | 2 min |
 | retention (the deck and the model) | 5 | 1.6 min | 8 min | 6 min |
 | latch_noise | 5 | under 0.1 min | 0.5 min | 0.5 min |
 | logic | 1 | 0.05 min | 0.1 min | 0.5 min |
-| flow | 1 | 4.7 to 5.2 min | 5 min | 5 min |
+| flow | 1 | 4.7 to 5.4 min | 5 min | 5 min |
 | control | 5 | 1.8 min | 9 min | 7 min |
 | delay_line | 5 | 1.6 min | 8 min | 6 min |
 | drift | 5 | 1.1 min | 5 min | 4 min |
@@ -193,12 +190,11 @@ signoff/pending (four attempts in doc/attempts/ci_cpu.md).
 | out_latch | 5 | 0.2 min | 1 min | 1 min |
 | core3_sense | 5 | 2.4 min | 12 min | 10 min |
 | latch_offset (30 samples), the three faults (column, latch_offset and logic at their corners), the layout, its checks and the unit tests | | not timed apart | | 7 min |
-| Whole .ci/run | | | 261 min | 200 min |
+| Whole .ci/run | | | 242.6 min | 200 min |
 
 The read runs' CPU is ngspice's analysis time from their logs in the CI run of
-aa4ef40, which had the machine nearly to itself (the seven full mismatch
-samples give the range, and ten of them the estimate), plus the model's block simulations and search that each run makes
-first (13 to 17 s, printed by the model bench as extraction_cpu_s). The model,
+64f77da, plus the model's block simulations and search that each run makes
+first (12 to 19 s, printed by the model bench as extraction_cpu_s). The model,
 logic and flow benches print their own CPU. The block decks print no timing, so
 their CPU is the user time of one `signoff sim` at tt_1v80_27C while designing,
 times their corners. The model's search from code 0 over the pattern set takes

@@ -61,18 +61,18 @@ rather than up to 70 mV above it, which gave the latch nfets more gate drive.
 
 ## Misses
 
-**Receiver current at ff_1v62_85C.** The output receivers draw 22 nA with both
-lines at VHALF, against the 10 nA of the project row out_latch_receiver_current,
-which holds at every signed-off corner (at most 0.77 nA). It is subthreshold
-leakage, not a conducting path, and it comes from the minimum-length
-pfet_01v8 devices of the latch and its pin buffer: in the kit's ff model at
-85 C such a pfet leaks about 30 times more than at sf, while the nfets leak
-little. With q at 0 the same latch draws 62 nA (operating point). It is still
-four hundred times less than the 8.4 uA of the kit inverters it replaced.
-High-threshold pfets, with the latch pfets widened, bring it to 0.15 nA in a
-trial copy at a cost of 32 ps on ole_to_dout at ss_1v62_0C
-(doc/attempts/crossed_out_latch_leakage.md). That change is not adopted yet,
-and the row stays listed as crossed_out_latch_leakage.
+**Receiver current at ff_1v62_85C.** The output receivers drew 22 nA with both
+lines at VHALF, and 62 nA with q at 0, against the 10 nA of the project row
+out_latch_receiver_current, which held at every signed-off corner (at most
+0.77 nA). It was subthreshold leakage of the minimum-length pfet_01v8 devices of
+the latch and its pin buffer: in the kit's ff model at 85 C such a pfet leaks
+about 30 times more than at sf. The latch now has high-threshold pfets, with the
+latch pfets and the last pin-driver pfet widened to keep the slow edge
+(doc/attempts/crossed_out_latch_leakage.md, attempt 3). On the tree of 64f77da
+the out_latch bench gives 0.152 nA holding 1 and 0.140 nA holding 0 at
+ff_1v62_85C, and 0.484 ns from ole to dout at ss_1v62_0C (schematic, `signoff
+sim` while designing). The other out_latch figures above are from before the
+change.
 
 **Retention at the fast-nfet corners.** As at the signed-off corners with a fast
 nfet, a stored 1 leaks through its access device while its line sits at 0 V, so

@@ -45,7 +45,7 @@ restored, and then the pair is equalized to VHALF.
 ![Read access of row 0, fast mode, tt_1v80_27C](plots/access_tt_1v80_27C.png)
 
 The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
-0xFF), from the read_fast run at tt_1v80_27C of the CI run of 04684a4
+0xFF), from the read_fast run at tt_1v80_27C of the CI run of 64f77da
 (schematic with the drawn core3's extracted line loads), plotted by
 `python3 -m ormsense.plot_access`. Times are from the rising `clk` edge.
 
@@ -54,7 +54,7 @@ The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
 | wl_en rises | 0.12 ns |
 | Word line 0 at VPP/2 | 0.45 ns |
 | sae at VDD/2 (code 1) | 0.90 ns |
-| dout0 at VDD/2 | 1.89 ns |
+| dout0 at VDD/2 | 1.93 ns |
 
 A write is the same cycle with the write driver on from the latched `din`, so
 the bit-lines are at the rails before the word line opens. The write driver is
@@ -89,7 +89,7 @@ sense timing.
 A search that passes its first code takes two cycles of reset synchronisation,
 2 settle cycles, 16 writes and 16 reads, and each failing code adds a rewrite and
 up to 16 reads. From code 0 in fast mode `ready` rose 0.73 us after reset release
-in every read_fast run of the CI run of 04684a4 (schematic).
+in every read_fast run of the CI run of 64f77da (schematic).
 Leave `start_code` at 0 unless the part's code is known from an earlier
 calibration at the same temperature and supplies.
 
@@ -101,7 +101,7 @@ The trim is set at one temperature and supply, and the part is used over others.
 The drift bench calibrates at one end of the ranges (0 C, 1.62 V, VPP 3.3 V) and
 reads at the other (85 C, 1.98 V, VPP 3.6 V), both ways. The sense point moves
 against the delay at the calibrated code by at most 0.64 of a fast step
-(sf_1v62_85C, drift bench in the CI run of 04684a4, schematic), so the one guard
+(sf_1v62_85C, drift bench in the CI run of 64f77da, schematic), so the one guard
 step covers it and no recalibration is needed
 when temperature and supplies move within their ranges. A mode change or a reset
 recalibrates.
@@ -134,7 +134,7 @@ model's choice.
 | sf_1v62_85C | 0.654 / 0.693 ns | 0.667 / 0.716 ns | 3.2% | 1 / 1 | 1 / 1 |
 | fs_1v98_0C | 0.403 / 0.401 ns | 0.406 / 0.399 ns | 0.7% | 1 / 1 | 1 / 1 |
 
-Figures from the model bench and the read runs of the CI run of 04684a4 (the
+Figures from the model bench and the read runs of the CI run of 64f77da (the
 transistor times on the extracted core3, the codes of the read runs on the
 schematic with its loads). The limit on the error is 15%.
 
@@ -146,7 +146,7 @@ schematic with its loads). The limit on the error is 15%.
 | Slow | 0.22 ns | 0.593 ns | 10.24 ns |
 
 Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
-04684a4 (schematic), measured from the delay line's input. Both ranges run the
+64f77da (schematic), measured from the delay line's input. Both ranges run the
 same ramp current, and the slow range adds twice each trim load behind a switch,
 so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
 step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
@@ -160,18 +160,18 @@ within 14.6 ns of the supply at every corner.
 
 Macro figures are from the schematic with the drawn core3's extracted line
 loads, core3's own figures are from its extracted netlist, and the rest say
-where they come from. All are printed by the CI run of commit 04684a4, and the
+where they come from. All are printed by the CI run of commit 64f77da, and the
 README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit | Source |
 |---|---|---|---|---|
-| Read access, fast mode | 2.00 ns | 2.82 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
-| Read access, slow mode | 2.25 ns | 3.06 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
+| Read access, fast mode | 2.02 ns | 2.85 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
+| Read access, slow mode | 2.26 ns | 3.09 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
 | Least bit-line differential at sae, fast mode | 179 mV | 141 mV (fs_1v98_0C) | 100 mV | read_fast, schematic |
 | Least bit-line differential at sae, slow mode | 209 mV | 194 mV (sf_1v62_85C) | 100 mV | read_slow, schematic |
 | Wrong bits with Cc and Cd x1.5, fast mode | | 0 (ss_1v62_0C) | 0 | read_coupled, schematic |
 | Wrong bits over ten mismatch samples | 0 (tt_1v80_27C) | | 0 | core_mismatch, extracted core3 |
-| Power, fast mode, a read every 20 ns | 0.326 mW | 0.411 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
+| Power, fast mode, a read every 20 ns | 0.328 mW | 0.413 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
 | Calibrated code, both modes | 1 | 1 over every run | | read runs, schematic |
 | Latch offset sigma, 30 samples | 7.7 mV | | 12 mV | latch_offset, schematic |
 | Model's sense time against core3 | 0.6% | 5.9% (ff_1v98_0C) | 15% | model bench, model and extracted |
@@ -186,7 +186,7 @@ README gives every read run.
 | sae to sae_b skew | 36 ps | 43 ps | 24 ps |
 
 clk to wl_en is from the control bench runs while designing (schematic,
-estimated line loads). The other lines are from the CI run of 04684a4.
+estimated line loads). The other lines are from the CI run of 64f77da.
 
 ## Current
 
@@ -195,13 +195,13 @@ estimated line loads). The other lines are from the CI run of 04684a4.
 | tt_1v80_27C | 37.9 uA | 27.7 uA |
 | ss_1v62_0C | 28.8 uA | 20.4 uA |
 | ff_1v98_0C | 49.5 uA | 37.4 uA |
-| sf_1v62_85C | 33.0 uA | 24.0 uA |
+| sf_1v62_85C | 32.9 uA | 24.0 uA |
 | fs_1v98_0C | 43.5 uA | 31.5 uA |
 
 Idle currents are from the idle bench in the CI run (schematic, taken from a
 transient). Nearly all of it is the delay line's bias, which runs all the time so
 that the first access after idle needs no settling. In fast mode with a read
-every 20 ns the macro draws 0.326 mW at tt_1v80_27C and 0.411 mW at
+every 20 ns the macro draws 0.328 mW at tt_1v80_27C and 0.413 mW at
 ff_1v98_0C (read_fast, transistors).
 
 The calibration logic is digital in the transistor benches, so its power comes
@@ -343,7 +343,7 @@ core3 holds three adjacent pairs with their 48 cells, six reference cells,
 precharge, write drivers and latches, drawn in Magic from the kit's device
 generators (layout/core3.tcl). It is DRC and LVS clean, and its extracted
 netlist gives Cc, Cd, the line capacitance and the wire resistance that every
-read of the full array takes (signoff/core3.toml, CI run of 04684a4).
+read of the full array takes (signoff/core3.toml, CI run of 64f77da).
 
 ## Known limits
 
@@ -363,12 +363,8 @@ read of the full array takes (signoff/core3.toml, CI run of 04684a4).
   line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
 - The latch takes up to 1.14 ns from sae to a half-rail differential at
   ss_1v62_0C on the drawn core3 (core3_sense, extracted), against 0.9 ns to full
-  swing in the access budget. The fast access at ss is still 2.82 ns against
+  swing in the access budget. The fast access at ss is still 2.85 ns against
   6 ns.
-- At the crossed corner ff_1v62_85C the output latch leaks 22 nA with the
-  lines at VHALF (62 nA with q at 0), against the project's 10 nA row, through
-  its minimum-length pfets (doc/crossed_corners.md). High-threshold pfets fix it
-  in a trial copy and are not adopted yet.
 - The model gives a stored 0 about 25 mV less signal than the transistors do
   (doc/attempts/model_sense_time.md), which errs on the safe side for its choice
   of code.

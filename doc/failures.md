@@ -357,12 +357,12 @@ row latch_noise_total.
 22 nA with the lines at VHALF, against the project's 10 nA row. The cause is the
 minimum-length pfet_01v8, which in the kit's ff model at 85 C leaks 19.5 nA per
 0.84 um, about 30 times the sf figure, and the latch and its pin buffer have
-five of them. High-threshold pfets, with the latch pfets widened to keep the
-write ratio, gave 0.15 nA in a trial copy (doc/attempts/crossed_out_latch_leakage.md).
-Not adopted yet.
+five of them. Fix: high-threshold pfets, with the latch pfets and the last pin-driver pfet
+widened to keep the slow edge, 0.15 nA at ff_1v62_85C and 0.484 ns from ole to
+dout at ss_1v62_0C (doc/attempts/crossed_out_latch_leakage.md, attempt 3).
 
 **Receiver current taken in one held state only.** The out_latch bench measures
 the current after a read of 1. With q at 0 the latch draws about three times
 more (62 nA at ff_1v62_85C, 2.3 nA at ff_1v98_0C, by operating point). The bench
-is to hold a 0 in its current window too (out_latch_held_zero in
-signoff/pending).
+now also takes the current in a window after a read of 0, and prints the larger;
+run with the former latch it gives 62.2 nA holding 0 at ff_1v62_85C.

@@ -10,8 +10,8 @@ item stays in signoff/pending as ci_cpu, unmet.
 ## Best figure
 
 203 CPU minutes, CI run of 07c9877. The CI runs of 39b3a6a and b772d06, on the same circuits, took 249 and 246.
-The CI run of 04684a4, which adds the model, the retention read, the logic bench
-and the flow, took 261.
+The CI run of 64f77da, which adds the model, the retention read, the logic bench
+and the flow, took 242.6.
 
 ## Attempt 1: fewer devices and fewer cycles
 
@@ -86,13 +86,12 @@ CPU is in the README.
 
 ## What is left
 
-The CI run of 04684a4, with the model, its bench and its block simulations in
+The CI run of 64f77da, with the model, its bench and its block simulations in
 every read run, the retention read, the latch noise bench, the logic bench and
-the flow, took 261 CPU minutes with two other jobs on the machine. The CI run of
-aa4ef40 on the same circuits took 239.5 with the machine nearly to itself, with
-three mismatch samples stopped early, so the tree needs about 260. Three
-quarters of it are the 21 transistor read runs and mismatch samples, whose time
-is device load. The levers that remain either change what is judged (a
-capacitance-only core3, about 39 minutes) or need a new circuit that keeps the
-word line's power and power-up rows (a leaner word-line driver, about 8% of a
-read run). Neither alone reaches 200.
+the flow, took 242.6 CPU minutes with the machine to itself (261 for the run of
+04684a4 with two other jobs on the machine). Three quarters of it are the 21
+transistor read runs and mismatch samples, whose time is device load. The
+levers that remain either change what is judged (a capacitance-only core3,
+about 39 minutes) or need a new circuit that keeps the word line's power and
+power-up rows (a leaner word-line driver, about 8% of a read run). Neither
+alone reaches 200.

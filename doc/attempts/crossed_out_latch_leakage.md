@@ -4,8 +4,7 @@ Each bit's output latch (spice/out_latch.spice) holds the read data on q and
 dout while ole is low and the lines sit at VHALF. The project row
 out_latch_receiver_current holds its supply current in that state to 10 nA. At
 the crossed corner ff_1v62_85C it drew 22.2 nA. All three attempts below meet
-the row there, in both held states, and none of them is adopted yet, so the
-item stays open in signoff/pending.
+the row there, in both held states. The third was adopted (see the end).
 
 Every figure here is from the schematic, on the circuits of aa4ef40. Bench
 figures come from `signoff sim signoff/ormsense.toml out_latch` (or
@@ -136,3 +135,10 @@ read_slow, read_coupled, core_mismatch and model. Other blocks use pfet_01v8 at
 0.15 um too (control, delay line, precharge, word-line driver and sense
 latch), and their leakage at ff_1v62_85C is part of the idle figures at that
 corner.
+
+## Adopted
+
+Attempt 3 was adopted in 64f77da, and the out_latch bench now takes its current
+holding 1 and holding 0. The row is met at ff_1v62_85C (0.152 nA, `signoff sim`
+of sweeps/crossed.toml while designing, schematic) and at every signed-off
+corner in the CI run that the README names.
