@@ -143,13 +143,7 @@ def read_deck(env):
 
 
 def transistor_read(env):
-    folder = os.path.join(env["SIGNOFF_DIR"], "core3_read")
-    os.makedirs(folder, exist_ok=True)
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        defined = netlist.defined_subcircuits(handle.read())
-    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
-        handle.write(netlist.kit_cells(["sky130_fd_sc_hd__buf_4"], defined) or "* none\n")
-    figures = model_params.run_deck(env["SIGNOFF_DIR"], "core3_read", read_deck(env))
+    figures = model_params.run_with_kit_cells(env, "core3_read", read_deck(env), ["sky130_fd_sc_hd__buf_4"])
     names = [f"transistor_{name}_row{row}" for row, _ in READS for name in ("sense_ns", "sae_after_wl_ns", "dv_sae_mv")]
     model_params.need(figures, names, "core3_read")
     for row, _ in READS:

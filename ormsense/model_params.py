@@ -73,6 +73,17 @@ def need(figures, names, deck):
     return [figures[name] for name in names]
 
 
+def run_with_kit_cells(env, name, deck, cells):
+    """Runs a deck that includes the kit cells it names, copied from the netlist into its folder."""
+    folder = os.path.join(env["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        defined = netlist.defined_subcircuits(handle.read())
+    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
+        handle.write(netlist.kit_cells(cells, defined) or "* none\n")
+    return run_deck(env["SIGNOFF_DIR"], name, deck)
+
+
 def header(env):
     return [f'.include "{env["SIGNOFF_HEADER"]}"', f'.include "{env["SIGNOFF_NETLIST"]}"']
 
@@ -237,13 +248,7 @@ def latch_parameters(figures):
 
 
 def latch_and_switch(env, line_ff, signal_one, signal_zero):
-    folder = os.path.join(env["SIGNOFF_DIR"], "latch")
-    os.makedirs(folder, exist_ok=True)
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        defined = netlist.defined_subcircuits(handle.read())
-    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
-        handle.write(netlist.kit_cells(["sky130_fd_sc_hd__buf_4"], defined) or "* none\n")
-    figures = run_deck(env["SIGNOFF_DIR"], "latch", latch_deck(env, line_ff, signal_one, signal_zero))
+    figures = run_with_kit_cells(env, "latch", latch_deck(env, line_ff, signal_one, signal_zero), ["sky130_fd_sc_hd__buf_4"])
     switch, final = need(figures, ["switch_ns", "switch_final_us"], "latch")
     if final <= 0.0:
         raise ModelError("latch: the latch does not regenerate after sae")
@@ -465,14 +470,7 @@ def pair_values(loads):
 
 
 def timing_parameters(env, loads):
-    folder = os.path.join(env["SIGNOFF_DIR"], "timing")
-    os.makedirs(folder, exist_ok=True)
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        defined = netlist.defined_subcircuits(handle.read())
-    cells = netlist.kit_cells(["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"], defined)
-    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
-        handle.write(cells or "* none\n")
-    figures = run_deck(env["SIGNOFF_DIR"], "timing", timing_deck(env, loads))
+    figures = run_with_kit_cells(env, "timing", timing_deck(env, loads), ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"])
     names = ["clk_wl_en_ns", "wl_ns", "sae_fast0_ns", "share_one_ns", "share_zero_ns",
              "tau_one_ns", "tau_zero_ns", "v_one"]
     values = dict(zip(names, need(figures, names, "timing")))
@@ -564,13 +562,7 @@ def delay_deck(env):
 
 def delay_parameters(env):
     """Code 0 and the mean step of each range, and the worst departure from that line."""
-    folder = os.path.join(env["SIGNOFF_DIR"], "delay")
-    os.makedirs(folder, exist_ok=True)
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        defined = netlist.defined_subcircuits(handle.read())
-    with open(os.path.join(folder, "kit_cells.spice"), "w") as handle:
-        handle.write(netlist.kit_cells(["sky130_fd_sc_hd__buf_2"], defined) or "* none\n")
-    figures = run_deck(env["SIGNOFF_DIR"], "delay", delay_deck(env))
+    figures = run_with_kit_cells(env, "delay", delay_deck(env), ["sky130_fd_sc_hd__buf_2"])
     result = {}
     for fast, mode in ((1, "fast"), (0, "slow")):
         delays = need(figures, [f"d_{mode}_{code}_ns" for code in range(16)], "delay")
