@@ -252,7 +252,8 @@ output latch and the read benches, and brought the drawn core3.
        the read runs (figures within 1.1% of trtol 1). A leaner word-line
        driver was tried and not taken (doc/failures.md).
      - The CPU of every bench and of the whole .ci/run, recorded in the
-       README. Still over: 242.6 CPU minutes in the CI run of 64f77da (ci_cpu
+       README. Still over: 242.6 and 261.1 CPU minutes in the CI runs of 64f77da and
+       4998d59 (ci_cpu
        in signoff/pending, four attempts in doc/attempts/ci_cpu.md).
    * - RV-6
      - The retention deck held both lines at VHALF, the mildest case for a

@@ -162,9 +162,12 @@ CI may run on a machine with 2 cores and has 120 minutes, so the whole
 64f77da took 242.6 CPU minutes on 8 cores (user 14,411 s plus system 143 s,
 34 minutes of wall time) with the machine to itself, measured by
 `/usr/bin/time` around `bash .ci/run`; `.ci/run` also prints its own `times`
-at the end. The run of 04684a4, the same tree but for the output latch, took
-261 CPU minutes while two other jobs of up to two simulations each shared the
-machine (load 10 to 11 on 8 cores). The run is over the budget by 43 minutes,
+at the end. The last CI run, of 4998d59 (the same circuits, with the model's
+block decks sharing one helper), took 261.1 CPU minutes (user 15,522 s plus
+system 144 s, 36 minutes) with nothing else of ours on the machine, so the same
+tree moves by about 8% from run to run. The run of 04684a4, the same tree but
+for the output latch, took 261 CPU minutes while two other jobs shared the
+machine. The run is over the budget by 43 to 61 minutes,
 and stays listed as ci_cpu in signoff/pending (four attempts in
 doc/attempts/ci_cpu.md).
 

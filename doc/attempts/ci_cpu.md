@@ -88,8 +88,8 @@ CPU is in the README.
 
 The CI run of 64f77da, with the model, its bench and its block simulations in
 every read run, the retention read, the latch noise bench, the logic bench and
-the flow, took 242.6 CPU minutes with the machine to itself (261 for the run of
-04684a4 with two other jobs on the machine). Three quarters of it are the 21
+the flow, took 242.6 CPU minutes with the machine to itself, and the run of
+4998d59 on the same circuits took 261.1. Three quarters of it are the 21
 transistor read runs and mismatch samples, whose time is device load. The
 levers that remain either change what is judged (a capacitance-only core3,
 about 39 minutes) or need a new circuit that keeps the word line's power and
