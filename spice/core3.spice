@@ -1,7 +1,8 @@
-* Three bit-line pairs with their cells, reference cells, precharge and latches
+* Three bit-line pairs with their cells, reference cells, precharge and isolated latches
 
-.subckt core3 bl0 blb0 bl1 blb1 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
-+ wl13 wl14 wl15 dwle dwlo pre wde din0 din1 din2 sae sae_b VHALF VDD VSS
+.subckt core3 bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6
++ wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo pre wde din0 din1 din2 iso sae sae_b pend
++ VHALF VDD VSS
 
 * Devices only, because this is the drawn block. Its wire loads, Cc and Cd come from
 * extraction, and the edge dummy lines are wires on VHALF.
@@ -26,7 +27,7 @@ xc0_15 blb0 wl15 sn0_15 VSS dram_cell
 xref_bl0 bl0 dwlo rsn0 VSS dram_cell
 xref_blb0 blb0 dwle rsnb0 VSS dram_cell
 xpre0 bl0 blb0 rsn0 rsnb0 pre wde din0 VHALF VDD VSS precharge
-xsa0 bl0 blb0 sae sae_b VDD VSS sense_amp
+xsa0 bl0 blb0 sl0 slb0 iso sae sae_b pend VDD VSS sense_amp
 
 * pair 1: even rows on bl1, odd rows on blb1
 xc1_0 bl1 wl0 sn1_0 VSS dram_cell
@@ -48,7 +49,7 @@ xc1_15 blb1 wl15 sn1_15 VSS dram_cell
 xref_bl1 bl1 dwlo rsn1 VSS dram_cell
 xref_blb1 blb1 dwle rsnb1 VSS dram_cell
 xpre1 bl1 blb1 rsn1 rsnb1 pre wde din1 VHALF VDD VSS precharge
-xsa1 bl1 blb1 sae sae_b VDD VSS sense_amp
+xsa1 bl1 blb1 sl1 slb1 iso sae sae_b pend VDD VSS sense_amp
 
 * pair 2: even rows on bl2, odd rows on blb2
 xc2_0 bl2 wl0 sn2_0 VSS dram_cell
@@ -70,6 +71,6 @@ xc2_15 blb2 wl15 sn2_15 VSS dram_cell
 xref_bl2 bl2 dwlo rsn2 VSS dram_cell
 xref_blb2 blb2 dwle rsnb2 VSS dram_cell
 xpre2 bl2 blb2 rsn2 rsnb2 pre wde din2 VHALF VDD VSS precharge
-xsa2 bl2 blb2 sae sae_b VDD VSS sense_amp
+xsa2 bl2 blb2 sl2 slb2 iso sae sae_b pend VDD VSS sense_amp
 
 .ends core3

@@ -5,8 +5,8 @@
 + VDD VPP VHALF VSS cc=0.62f ccp=3.77f cd=0.153f cw=43.5f rw=450 cwb=43.2f rwb=450
 
 * control and input registers
-xcontrol clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out ra3 ra2 ra1 ra0
-+ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde sae sae_b ole VDD VSS control
+xcontrol clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out pend ra3 ra2 ra1 ra0
++ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde iso sae sae_b ole VDD VPP VSS control
 
 * sense timing
 xdelay dl_in dl_out t3 t2 t1 t0 fast VDD VSS delay_line
@@ -117,6 +117,24 @@ rwde_p6 wde_p5 wde_p6 25
 cwde_p6 wde_p6 VSS 1f
 rwde_p7 wde_p6 wde_p7 25
 cwde_p7 wde_p7 VSS 1f
+riso_p0 iso iso_p0 25
+ciso_p0 iso_p0 VSS 1f
+riso_p1 iso_p0 iso_p1 25
+ciso_p1 iso_p1 VSS 1f
+riso_p2 iso_p1 iso_p2 25
+ciso_p2 iso_p2 VSS 1f
+riso_p3 iso_p2 iso_p3 25
+ciso_p3 iso_p3 VSS 1f
+riso_p4 iso_p3 iso_p4 25
+ciso_p4 iso_p4 VSS 1f
+riso_p5 iso_p4 iso_p5 25
+ciso_p5 iso_p5 VSS 1f
+riso_p6 iso_p5 iso_p6 25
+ciso_p6 iso_p6 VSS 1f
+riso_p7 iso_p6 iso_p7 25
+ciso_p7 iso_p7 VSS 1f
+* pend runs across the eight latches beside sae
+cpend pend VSS 8f
 role_p0 ole ole_p0 25
 cole_p0 ole_p0 VSS 1f
 role_p1 ole_p0 ole_p1 25
@@ -140,43 +158,43 @@ cc_edge blb7 VHALF {cc}
 * columns
 xpair0 bl0 blb0 VHALF bl1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn0 rsnb0 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge0 bl0 blb0 rsn0 rsnb0 pre_p0 wde_p0 rd0 VHALF VDD VSS precharge
-xsense0 bl0 blb0 sae_p0 sae_b_p0 VDD VSS sense_amp
-xout0 bl0 blb0 ole_p0 q0 dout0 VDD VSS out_latch
+xsense0 bl0 blb0 sl0 slb0 iso_p0 sae_p0 sae_b_p0 pend VDD VSS sense_amp
+xout0 sl0 slb0 ole_p0 q0 dout0 VDD VSS out_latch
 
 xpair1 bl1 blb1 blb0 bl2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn1 rsnb1 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge1 bl1 blb1 rsn1 rsnb1 pre_p1 wde_p1 rd1 VHALF VDD VSS precharge
-xsense1 bl1 blb1 sae_p1 sae_b_p1 VDD VSS sense_amp
-xout1 bl1 blb1 ole_p1 q1 dout1 VDD VSS out_latch
+xsense1 bl1 blb1 sl1 slb1 iso_p1 sae_p1 sae_b_p1 pend VDD VSS sense_amp
+xout1 sl1 slb1 ole_p1 q1 dout1 VDD VSS out_latch
 
 xpair2 bl2 blb2 blb1 bl3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn2 rsnb2 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge2 bl2 blb2 rsn2 rsnb2 pre_p2 wde_p2 rd2 VHALF VDD VSS precharge
-xsense2 bl2 blb2 sae_p2 sae_b_p2 VDD VSS sense_amp
-xout2 bl2 blb2 ole_p2 q2 dout2 VDD VSS out_latch
+xsense2 bl2 blb2 sl2 slb2 iso_p2 sae_p2 sae_b_p2 pend VDD VSS sense_amp
+xout2 sl2 slb2 ole_p2 q2 dout2 VDD VSS out_latch
 
 xpair3 bl3 blb3 blb2 bl4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn3 rsnb3 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge3 bl3 blb3 rsn3 rsnb3 pre_p3 wde_p3 rd3 VHALF VDD VSS precharge
-xsense3 bl3 blb3 sae_p3 sae_b_p3 VDD VSS sense_amp
-xout3 bl3 blb3 ole_p3 q3 dout3 VDD VSS out_latch
+xsense3 bl3 blb3 sl3 slb3 iso_p3 sae_p3 sae_b_p3 pend VDD VSS sense_amp
+xout3 sl3 slb3 ole_p3 q3 dout3 VDD VSS out_latch
 
 xpair4 bl4 blb4 blb3 bl5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn4 rsnb4 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge4 bl4 blb4 rsn4 rsnb4 pre_p4 wde_p4 rd4 VHALF VDD VSS precharge
-xsense4 bl4 blb4 sae_p4 sae_b_p4 VDD VSS sense_amp
-xout4 bl4 blb4 ole_p4 q4 dout4 VDD VSS out_latch
+xsense4 bl4 blb4 sl4 slb4 iso_p4 sae_p4 sae_b_p4 pend VDD VSS sense_amp
+xout4 sl4 slb4 ole_p4 q4 dout4 VDD VSS out_latch
 
 xpair5 bl5 blb5 blb4 bl6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn5 rsnb5 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge5 bl5 blb5 rsn5 rsnb5 pre_p5 wde_p5 rd5 VHALF VDD VSS precharge
-xsense5 bl5 blb5 sae_p5 sae_b_p5 VDD VSS sense_amp
-xout5 bl5 blb5 ole_p5 q5 dout5 VDD VSS out_latch
+xsense5 bl5 blb5 sl5 slb5 iso_p5 sae_p5 sae_b_p5 pend VDD VSS sense_amp
+xout5 sl5 slb5 ole_p5 q5 dout5 VDD VSS out_latch
 
 xpair6 bl6 blb6 blb5 bl7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn6 rsnb6 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge6 bl6 blb6 rsn6 rsnb6 pre_p6 wde_p6 rd6 VHALF VDD VSS precharge
-xsense6 bl6 blb6 sae_p6 sae_b_p6 VDD VSS sense_amp
-xout6 bl6 blb6 ole_p6 q6 dout6 VDD VSS out_latch
+xsense6 bl6 blb6 sl6 slb6 iso_p6 sae_p6 sae_b_p6 pend VDD VSS sense_amp
+xout6 sl6 slb6 ole_p6 q6 dout6 VDD VSS out_latch
 
 xpair7 bl7 blb7 blb6 VHALF wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo rsn7 rsnb7 VSS bitline_pair cc={cc} ccp={ccp} cd={cd} cw={cw} rw={rw} cwb={cwb} rwb={rwb}
 xprecharge7 bl7 blb7 rsn7 rsnb7 pre_p7 wde_p7 rd7 VHALF VDD VSS precharge
-xsense7 bl7 blb7 sae_p7 sae_b_p7 VDD VSS sense_amp
-xout7 bl7 blb7 ole_p7 q7 dout7 VDD VSS out_latch
+xsense7 bl7 blb7 sl7 slb7 iso_p7 sae_p7 sae_b_p7 pend VDD VSS sense_amp
+xout7 sl7 slb7 ole_p7 q7 dout7 VDD VSS out_latch
 
 * VHALF decoupling
 xvhalf_decap VHALF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
