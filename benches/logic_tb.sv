@@ -215,12 +215,17 @@ module logic_tb;
         $display("reference search from code %0d, %s mode: first pass %0d", start, fast_mode ? "fast" : "slow", first_pass);
     endtask
 
-    // the first passing code plus one, or code 15 with cal_fail
+    // last code a range may keep; the fast range is cut where the access reaches 6 ns
+    function automatic int last_code(input logic fast_mode);
+        return fast_mode ? dut.FAST_LAST_CODE : 15;
+    endfunction
+
+    // the first passing code plus one, or the range's last code with cal_fail
     task automatic check_result(input string name, input int first_pass, input logic fast_mode);
         int expected_code;
         logic expected_fail;
-        expected_fail = (first_pass < 0 || first_pass >= 15);
-        expected_code = expected_fail ? 15 : first_pass + 1;
+        expected_fail = (first_pass < 0 || first_pass >= last_code(fast_mode));
+        expected_code = expected_fail ? last_code(fast_mode) : first_pass + 1;
         check({name, " ready"}, ready, "ready is low");
         check({name, " cal_code"}, cal_code === 4'(expected_code),
               $sformatf("cal_code %0d, expected %0d (first pass %0d)", cal_code, expected_code, first_pass));
@@ -398,13 +403,36 @@ module logic_tb;
     task automatic scenario_fail(input string name);
         int first_pass;
         run_search(name, start_value, 1'b1, 1'b0, first_pass);
-        check({name, " ends with cal_fail"}, cal_fail === 1'b1 && cal_code === 4'd15, $sformatf("cal_fail %b cal_code %0d", cal_fail, cal_code));
+        check({name, " ends with cal_fail"}, cal_fail === 1'b1 && cal_code === 4'(last_code(1'b1)),
+              $sformatf("cal_fail %b cal_code %0d", cal_fail, cal_code));
         @(negedge clk); #1;
         en = 1'b1; we = 1'b1; addr = 4'd2; din = 8'h81;
         #1;
         check({name, " user port live"}, {core_en, core_we, core_addr, core_din} === {1'b1, 1'b1, 4'd2, 8'h81},
               $sformatf("core port %b %b %h %h", core_en, core_we, core_addr, core_din));
         user_idle();
+    endtask
+
+    // A part whose first pass is the fast range's last code fails in fast mode and still
+    // calibrates in slow mode.
+    task automatic scenario_fast_cut();
+        int first_pass;
+        logic done;
+        check("fast cut below code 15", last_code(1'b1) < 15, $sformatf("fast range ends at %0d", last_code(1'b1)));
+        pass_code = last_code(1'b1);
+        scenario_fail("first pass at the fast range's last code");
+        probe_search(start_value, 1'b0, first_pass);
+        clear_monitor();
+        set_mode(1'b0);
+        repeat (4) @(negedge clk);
+        #1;
+        wait_ready("slow after fast cut", done);
+        if (done) begin
+            check_result("slow after fast cut", first_pass, 1'b0);
+            check("slow after fast cut keeps a code", cal_fail === 1'b0 && cal_code === 4'(pass_code + 1),
+                  $sformatf("cal_fail %b cal_code %0d", cal_fail, cal_code));
+            check_array("slow after fast cut");
+        end
     endtask
 
     task automatic scenario_reset_mid();
@@ -462,6 +490,8 @@ module logic_tb;
             scenario_fail("dead array");
         else if (scenario == "code15")
             scenario_fail("first pass at code 15");
+        else if (scenario == "fast_cut")
+            scenario_fast_cut();
         else if (scenario == "reset_mid")
             scenario_reset_mid();
         else

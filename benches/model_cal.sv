@@ -48,7 +48,8 @@ module model_cal;
             $fatal(1, "model_cal: ready never rose");
         $display("cal_code = %0d", cal_code);
         $display("cal_fail = %0d", cal_fail);
-        $display("failed_codes = %0d", cal_fail ? 16 : cal_code - 1);
+        // a search that ends with cal_fail has failed every code up to the range's last
+        $display("failed_codes = %0d", cal_fail ? cal_code + 1 : cal_code - 1);
         $finish;
     end
 

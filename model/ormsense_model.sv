@@ -1,9 +1,10 @@
 // Real-number model of the ormsense core: 16 rows by 8 folded pairs, with the
 // calibration logic's core port. Each read shares the cells' charge onto their lines
-// with the time course of the word line, and at sense enable each latch resolves by
+// with the time course of the word line and its neighbours' coupling. iso then cuts
+// each latch from its lines, and at sense enable the latch resolves on its own nodes by
 // the coupled latch equation of "Crosstalk Induced Fault Analysis and Test in DRAMs"
-// (Section 3, Appendix I), driven by its neighbours' regeneration. The decided word is
-// written back, as the destructive read of the macro does, and appears on q.
+// (Section 3, Appendix I). The decided word is written back, as the destructive read
+// of the macro does, and appears on q.
 `timescale 1ns/1ps
 
 module ormsense_model (
@@ -20,8 +21,6 @@ module ormsense_model (
     // Units: fF, uS, V and ns, so that uS/fF is 1/ns.
     localparam int PAIRS = 8;
     localparam int ROWS = 16;
-    localparam real TIME_STEP_NS = 0.001;
-    localparam real COARSE_STEP_NS = 0.05;
     localparam real TIME_LIMIT_NS = 50.0;
 
     // parameters
@@ -31,7 +30,8 @@ module ormsense_model (
     real g_n_one, g_p_one, g_n_zero, g_p_zero;
     real c_line, c_cell, c_pair, c_adjacent, c_node, coupling_scale;
     real vdd, v_one;
-    real t_switch, t_clk_wl_en, t_wl;
+    real t_switch, t_clk_wl_en, t_wl, cut_gap;
+    real c_latch, c_latch_pair, noise_mv;
     real share_one, share_zero, tau_one, tau_zero;
     real sae_fast [16];
     real sae_slow [16];
@@ -93,6 +93,10 @@ module ormsense_model (
         vdd            = required("VDD");
         v_one          = required("V_ONE");
         t_switch       = required("SWITCH_NS");
+        cut_gap        = required("CUT_NS");
+        c_latch        = required("C_LATCH_FF");
+        c_latch_pair   = required("C_LATCH_PAIR_FF");
+        noise_mv       = required("NOISE_MV");
         t_clk_wl_en    = required("CLK_WL_EN_NS");
         t_wl           = required("WL_NS");
         share_one      = required("SHARE_ONE_NS");
@@ -106,8 +110,10 @@ module ormsense_model (
         offset_mv      = required("OFFSET_MV");
         arrangement    = arrangement_choice();
 
-        if (c_line <= 0.0 || c_cell < 0.0 || tau_one <= 0.0 || tau_zero <= 0.0 || vdd <= 0.0)
-            $fatal(1, "ormsense_model: C_LINE_FF, TAU_*_NS and VDD must be positive, CS_FF not negative");
+        if (c_line <= 0.0 || c_cell < 0.0 || tau_one <= 0.0 || tau_zero <= 0.0 || vdd <= 0.0 || c_latch <= 0.0)
+            $fatal(1, "ormsense_model: C_LINE_FF, C_LATCH_FF, TAU_*_NS and VDD must be positive, CS_FF not negative");
+        if (c_latch_pair < 0.0 || noise_mv < 0.0)
+            $fatal(1, "ormsense_model: C_LATCH_PAIR_FF and NOISE_MV must not be negative");
         if (g_n_one - g_p_one <= 0.0 || g_n_zero - g_p_zero <= 0.0)
             $fatal(1, "ormsense_model: G_N_*_US - G_P_*_US must be positive (G_P is minus the pfet transconductance)");
 
@@ -198,132 +204,57 @@ module ormsense_model (
         return -(gp1 - gn1) * (gp2 - gn2);
     endfunction
 
-    // Read of one row with sense enable at t_sae from wl_en. Fills dv_sae_mv, sense_ns
-    // and decided, and writes the decision back.
-    // The linear latch starts t_switch after sae, the regeneration that the switches lose
-    // while they turn on, so the signal is taken there and the sense time includes it.
+    // Growing root of the latch on its own nodes. Behind the isolation devices the nodes
+    // carry C_LATCH to ground and C_LATCH_PAIR between them, and no neighbour couples in
+    // (Cd = 0), so the equation keeps its form with the node's own capacitances.
+    function automatic real growing_root(input real g_n, input real g_p);
+        real a, b, c;
+        a = coefficient_a(c_latch, c_latch, c_latch_pair, 0.0, 0.0);
+        b = coefficient_b(g_p, g_n, g_p, g_n, c_latch_pair);
+        c = coefficient_c(g_p, g_n, g_p, g_n);
+        return (-b + $sqrt(b * b - 4.0 * a * c)) / (2.0 * a);
+    endfunction
+
+    // Time from sae to a half-rail differential on the latch nodes, from the differential
+    // held at sae. With equal halves the differential starts on the growing mode alone.
+    function automatic real sense_time(input real dv0, input real g_n, input real g_p);
+        real magnitude;
+        magnitude = (dv0 < 0.0) ? -dv0 : dv0;
+        if (magnitude >= vdd / 2.0)
+            return t_switch;
+        if (magnitude < 1e-9)
+            return TIME_LIMIT_NS;
+        return t_switch + $ln((vdd / 2.0) / magnitude) / growing_root(g_n, g_p);
+    endfunction
+
+    function automatic real conductance_n(input real level);
+        return (level > vdd / 2.0) ? g_n_one : g_n_zero;
+    endfunction
+
+    function automatic real conductance_p(input real level);
+        return (level > vdd / 2.0) ? g_p_one : g_p_zero;
+    endfunction
+
+    // Read of one row with sense enable at t_sae_edge from wl_en. iso cuts each latch from
+    // its lines cut_gap earlier, and the latch holds the differential of that instant until
+    // sae, so the sharing that comes after the cut does not reach it. Fills dv_sae_mv,
+    // sense_ns and decided, and writes the decision back.
+    // A differential inside the noise floor (three sigmas of the latch's input noise)
+    // decides at random; the model takes it as wrong, so its code errs late.
     task automatic sense_row(input int row, input real t_sae_edge);
-        real t_sae;
-        real c1, c2, cd1, cd2, a;
-        real g_n [PAIRS];
-        real g_p [PAIRS];
-        real root [PAIRS];
-        real lambda1 [PAIRS];
-        real lambda2 [PAIRS];
-        real settled [PAIRS];
-        real remaining [PAIRS];
-        real lead [PAIRS];
-        real tau [PAIRS];
-        real amplitude [PAIRS];
-
-        real cc;
-        c1 = c_line + c_cell;
-        c2 = c1;
-        cc = (arrangement == OPEN) ? 0.0 : c_pair;
-        cd1 = (arrangement == OPEN) ? 2.0 * c_pair + c_node : c_adjacent + c_node;
-        cd2 = cd1;
-        a = coefficient_a(c1, c2, cc, cd1, cd2);
-
-        // roots of each pair, with the conductances of its direction
-        // Both halves of a pair take the same conductances, so the constant term of (I.16)
-        // is zero.
-        for (int pair = 0; pair < PAIRS; pair++) begin
-            real b, c;
-            g_n[pair] = (level_of(row, pair) > vdd / 2.0) ? g_n_one : g_n_zero;
-            g_p[pair] = (level_of(row, pair) > vdd / 2.0) ? g_p_one : g_p_zero;
-            b = coefficient_b(g_p[pair], g_n[pair], g_p[pair], g_n[pair], cc);
-            c = coefficient_c(g_p[pair], g_n[pair], g_p[pair], g_n[pair]);
-            root[pair] = $sqrt(b * b - 4.0 * a * c);
-            lambda1[pair] = (-b + root[pair]) / (2.0 * a);
-            lambda2[pair] = (-b - root[pair]) / (2.0 * a);
-        end
+        real t_cut, dv0, level;
         sae_ns = t_sae_edge;
-        t_sae = t_sae_edge + t_switch;
-
-        // signal at sae, and the rest of the sharing still to come
-        // The charge that arrives after sae still steers a latch that has only started to
-        // resolve, so it drives the pair as a step that settles with the sharing's time
-        // constant. Its share of the growing mode is 1 / (1 + lambda1 tau).
+        t_cut = t_sae_edge - cut_gap;
         for (int pair = 0; pair < PAIRS; pair++) begin
-            real level;
             level = level_of(row, pair);
-            settled[pair] = pair_signal(row, pair, t_sae);
-            dv_sae_mv[pair] = 1000.0 * pair_signal(row, pair, t_sae_edge);
-            remaining[pair] = pair_signal(row, pair, t_sae + 100.0) - settled[pair];
-            lead[pair] = t_wl + ((level > vdd / 2.0) ? share_one : share_zero) - t_sae;
-            if (lead[pair] < 0.0)
-                lead[pair] = 0.0;
-            tau[pair] = (level > vdd / 2.0) ? tau_one : tau_zero;
-            amplitude[pair] = settled[pair]
-                              + remaining[pair] * $exp(-lambda1[pair] * lead[pair]) / (1.0 + lambda1[pair] * tau[pair]);
-        end
-
-        for (int pair = 0; pair < PAIRS; pair++) begin
-            real v2_left, v1_right, drive, dv0, slope, dv_plus, dv_minus, t, dv, late;
-            real g, l1, l2;
-            g = g_n[pair] - g_p[pair];
-            l1 = lambda1[pair];
-            l2 = lambda2[pair];
-
-            // neighbours' lines next to this pair, quiet outside the array
-            // Open lines see the mean swing of the two same-side lines around them through
-            // 2 Cc, and twisted lines see both lines of a neighbour, which cancel.
-            case (arrangement)
-                FOLDED: begin
-                    v2_left = (pair > 0) ? -amplitude[pair - 1] / 2.0 : 0.0;
-                    v1_right = (pair < PAIRS - 1) ? amplitude[pair + 1] / 2.0 : 0.0;
-                end
-                TWISTED: begin
-                    v2_left = 0.0;
-                    v1_right = 0.0;
-                end
-                OPEN: begin
-                    v2_left = ((pair > 0 ? amplitude[pair - 1] : 0.0) + (pair < PAIRS - 1 ? amplitude[pair + 1] : 0.0)) / 4.0;
-                    v1_right = -v2_left;
-                end
-            endcase
-
-            // particular solution of (I.16) with equal neighbours, t exp(lambda1 t)
-            drive = (cd1 * g * l1 * v2_left
-                     + (c2 * cd1 + cd1 * cd2) * l1 * l1 * v2_left
-                     - cd2 * g * l1 * v1_right
-                     - (c1 * cd2 + cd1 * cd2) * l1 * l1 * v1_right) / root[pair];
-
-            // initial value and slope; the offset allowance works against the stored data
-            // With equal halves the differential starts on the growing mode, so dv_minus
-            // comes out zero and lambda2 stays with the common mode.
-            dv0 = settled[pair] - (stored[row][pair] ? 1.0 : -1.0) * offset_mv / 1000.0;
-            slope = l1 * dv0 + drive;
-            dv_plus = (slope - drive - l2 * dv0) / (l1 - l2);
-            dv_minus = dv0 - dv_plus;
-
-            // time to a half-rail differential
-            // Coarse steps find the crossing and fine steps from one coarse step before it
-            // place it, so a pair that never resolves costs little.
-            t = 0.0;
-            dv = dv0;
-            for (int pass = 0; pass < 2; pass++) begin
-                real step;
-                step = (pass == 0) ? COARSE_STEP_NS : TIME_STEP_NS;
-                if (pass == 1) begin
-                    t = (t > COARSE_STEP_NS) ? t - COARSE_STEP_NS : 0.0;
-                    dv = dv0;
-                end
-                while (t < TIME_LIMIT_NS && (dv < 0.0 ? -dv : dv) < vdd / 2.0) begin
-                    t = t + step;
-                    late = 0.0;
-                    if (t > lead[pair])
-                        late = remaining[pair] * ($exp(l1 * (t - lead[pair])) - $exp(-(t - lead[pair]) / tau[pair]))
-                               / (1.0 + l1 * tau[pair]);
-                    dv = dv_plus * $exp(l1 * t) + dv_minus * $exp(l2 * t) + drive * t * $exp(l1 * t) + late;
-                end
-                if (t >= TIME_LIMIT_NS)
-                    break;
-            end
-            sense_ns[pair] = t_switch + t;
-
-            // a differential that never leaves zero reads 0
-            decided[pair] = (dv > 0.0);
+            dv0 = pair_signal(row, pair, t_cut);
+            dv_sae_mv[pair] = 1000.0 * dv0;
+            dv0 = dv0 - (stored[row][pair] ? 1.0 : -1.0) * offset_mv / 1000.0;
+            sense_ns[pair] = sense_time(dv0, conductance_n(level), conductance_p(level));
+            if ((dv0 < 0.0 ? -dv0 : dv0) <= 3.0 * noise_mv / 1000.0)
+                decided[pair] = ~stored[row][pair];
+            else
+                decided[pair] = (dv0 > 0.0);
         end
 
         for (int pair = 0; pair < PAIRS; pair++)

@@ -21,6 +21,8 @@ SCENARIOS = [
     # no cell signal, and every latch leans 20 mV against the data, so no read is right
     ("dead", {"START_CODE": 0}, {"CS_FF": 0.0, "OFFSET_MV": 20.0}),
     ("reset_mid", {"START_CODE": 0, "PASS_CODE": 6}, {}),
+    # the first pass is forced to the fast range's last code, which the bench reads from the logic
+    ("fast_cut", {"START_CODE": 0}, {}),
 ]
 
 

@@ -107,6 +107,8 @@ def mean_power_mw(t, supplies, start, stop):
 
     supplies is a list of (voltage, current) waveforms with the current into
     the source's positive node, as ngspice gives it, so delivered power is -v*i.
+    Charge that the circuit pushes back into a source (VHALF's back-flow) is not
+    credited, because the source is a regulator that burns it.
     """
     t = np.asarray(t, dtype=float)
     if stop <= start:
@@ -117,5 +119,6 @@ def mean_power_mw(t, supplies, start, stop):
     total = 0.0
     for voltage, current in supplies:
         power = -np.asarray(voltage, dtype=float)[window] * np.asarray(current, dtype=float)[window]
+        power = np.maximum(power, 0.0)
         total += np.trapezoid(power, t[window])
     return 1e3 * total / (t[window][-1] - t[window][0])

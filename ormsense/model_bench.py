@@ -19,6 +19,8 @@ STOP_NS = 36.0
 # din holds between reads, as the calibration logic holds it, and takes its new value
 # while the pair is precharged, when the control's input latch is open.
 DIN_FALL_NS = 15.0
+# iso's source falls this long before sae's, which the kit buffer delays a little more
+ISO_LEAD_NS = 0.15
 
 
 def edges(pairs, vdd_name):
@@ -42,15 +44,17 @@ def read_deck(env):
         "vss vss 0 0",
         "vhalf_src vhalf_in 0 {vdd/2}",
         "rhalf vhalf_in vhalf 1k",
-        f"xdut bl0 blb0 bl1 blb1 bl2 blb2 {rows} dwle dwlo pre wde din0 din1 din2 sae sae_b vhalf vdd vss core3",
+        f"xdut bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 {rows} dwle dwlo pre wde din0 din1 din2 iso sae sae_b"
+        " pend vhalf vdd vss core3",
+        "rpend pend vdd 20k",
         "",
-        "* output latch inputs as load, one foot device on each line",
-        ".subckt model_line_load line VSS",
-        "xfoot VSS line VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-        ".ends model_line_load",
+        "* output latch inputs as load, one foot device on each latch node",
+        ".subckt model_node_load node VSS",
+        "xfoot VSS node VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        ".ends model_node_load",
     ]
-    for line in ("bl0", "blb0", "bl1", "blb1", "bl2", "blb2"):
-        lines.append(f"xload_{line} {line} vss model_line_load")
+    for node in ("sl0", "slb0", "sl1", "slb1", "sl2", "slb2"):
+        lines.append(f"xload_{node} {node} vss model_node_load")
     lines += [
         "",
         "* word lines: the macro's VPP inverter, fed from the level shifter's swing",
@@ -94,10 +98,20 @@ def read_deck(env):
     for start, stop in sae:
         saeb_points.append(f"{start}n {{vdd}} {start + 0.1}n 0 {stop}n 0 {stop + 0.1}n {{vdd}}")
     din = f"pwl(0 {{vdd}} {DIN_FALL_NS}n {{vdd}} {DIN_FALL_NS + 0.1}n 0)"
+    # iso falls just before sae in each read and rises once the latch has resolved; it
+    # stays high through the write, as the control holds it
+    iso_points = ["0 {vpp}"]
+    for _, start in READS:
+        cut = start + 1.8 - ISO_LEAD_NS
+        iso_points.append(f"{cut}n {{vpp}} {cut + 0.1}n 0 {start + 3.3}n 0 {start + 3.4}n {{vpp}}")
     lines += [
         "",
         "* control through kit buffers",
         "vpre pre_src 0 pwl(" + " ".join(pre_points) + ")",
+        "viso iso_src 0 pwl(" + " ".join(iso_points) + ")",
+        "riso iso_src iso 500",
+        "* the other five latches' isolation gates",
+        "ciso iso vss 25f",
         f"vsae sae_src 0 {edges(sae, 'vdd')}",
         "vsaeb saeb_src 0 pwl(" + " ".join(saeb_points) + ")",
         f"vwde wde_src 0 {edges(wde, 'vdd')}",
@@ -114,11 +128,11 @@ def read_deck(env):
         "xsaeb_rest sae_b saeb_rest vdd model_sense_line_b count=5",
         "",
         ".control",
-        "save bl1 blb1 sae wl0 wl1",
+        "save bl1 blb1 sl1 slb1 iso sae wl0 wl1",
         f"tran 20p {STOP_NS}n 0 1n",
         f"let half = {float(env['SIGNOFF_VDD']) / 2}",
         f"let vpp_half = {float(env['SIGNOFF_VPP']) / 2}",
-        "let diff = v(bl1) - v(blb1)",
+        "let diff = v(sl1) - v(slb1)",
     ]
     for row, start in READS:
         stop = start + 5.3
@@ -159,14 +173,17 @@ def model_read(env, values, coupling_scale, transistor):
     args = model_params.plusargs(values, coupling_scale, 0.0)
     for row, _ in READS:
         args.append(f"+SAE_ROW{row}_NS={values['WL_NS'] + transistor[f'transistor_sae_after_wl_ns_row{row}']:.6g}")
+        args.append(f"+DV_SAE_ROW{row}_MV={transistor[f'transistor_dv_sae_mv_row{row}']:.6g}")
     figures = model_params.run_logic(folder, image, args)
-    names = [f"model_{name}_row{row}" for row, _ in READS for name in ("sense_ns", "dv_sae_mv", "bit")]
+    names = [f"model_{name}_row{row}" for row, _ in READS for name in ("sense_ns", "sense_from_sae_ns", "dv_sae_mv", "bit")]
     model_params.need(figures, names, "model_read")
     return figures
 
 
 def sense_error_pct(transistor, model):
-    """Worst relative difference of the sense times over the reads, in percent."""
+    """Worst relative difference of the sense times over the reads, in percent, with the
+    model started from the transistors' differential at sae, so that the comparison tests
+    the latch equation alone."""
     worst = 0.0
     for row, _ in READS:
         reference = transistor[f"transistor_sense_ns_row{row}"]
@@ -174,7 +191,7 @@ def sense_error_pct(transistor, model):
             raise model_params.ModelError(f"no transistor sense time on row {row}")
         if model[f"model_bit_row{row}"] != 1:
             raise model_params.ModelError(f"the model read row {row} wrong")
-        worst = max(worst, 100.0 * abs(model[f"model_sense_ns_row{row}"] - reference) / reference)
+        worst = max(worst, 100.0 * abs(model[f"model_sense_from_sae_ns_row{row}"] - reference) / reference)
     return worst
 
 

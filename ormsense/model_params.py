@@ -16,7 +16,8 @@ SENTINEL = 1e6
 # plusarg names of the model, in the order the benches print them
 PLUSARGS = [
     "G_N_ONE_US", "G_P_ONE_US", "G_N_ZERO_US", "G_P_ZERO_US", "C_LINE_FF", "CS_FF", "CC_FF", "CD_FF", "CD_NODE_FF", "VDD", "V_ONE",
-    "SWITCH_NS", "CLK_WL_EN_NS", "WL_NS", "SHARE_ONE_NS", "SHARE_ZERO_NS", "TAU_ONE_NS", "TAU_ZERO_NS",
+    "C_LATCH_FF", "C_LATCH_PAIR_FF", "NOISE_MV",
+    "SWITCH_NS", "CUT_NS", "CLK_WL_EN_NS", "WL_NS", "SHARE_ONE_NS", "SHARE_ZERO_NS", "TAU_ONE_NS", "TAU_ZERO_NS",
 ] + [f"SAE_{mode}_{code}_NS" for mode in ("FAST", "SLOW") for code in range(16)]
 
 
@@ -97,59 +98,69 @@ SOLVER = ".option klu"
 SAMPLES = 4
 
 
-def latch_deck(env, line_ff, signal_one, signal_zero):
-    """Latch switch turn-on, and the conductances of each half along a regenerating pair.
+def latch_deck(env, signal):
+    """Latch switch turn-on, node capacitances, and the conductances of each half along a
+    regenerating pair, on the latch's own nodes with iso low.
 
     sae and sae_b come from kit buffers loaded with eight latches' switches, as in core3 with
-    the other five latches of the macro. One latch, its lines held 2 mV apart at VHALF, gives
-    the regeneration lost while the switches turn on. Two latches on line loads start from a
-    shared stored 1 (bl high) and a shared stored 0 (blb low). At SAMPLES times spread over
-    their regeneration, held latches at the same two line levels give each half's current.
+    the other five latches of the macro. One latch, its nodes held 2 mV apart at VHALF, gives
+    the regeneration lost while the switches turn on. Two latches start from signal one way
+    (sl high, the cell's line rising) and the other (slb low). At SAMPLES times spread over
+    their regeneration, held latches at the same node levels give each half's current. An
+    ac source on one node of a held latch gives the node's capacitance with its partner held
+    (to ground and to the partner) and driven alike (to ground alone).
     """
     vdd = float(env["SIGNOFF_VDD"])
-    line = f"{line_ff:.4f}f"
-    lines = ["* model parameters: latch switch turn-on and conductances"] + header(env) + [
+    lines = ["* model parameters: latch switch turn-on, node capacitance and conductances"] + header(env) + [
         SOLVER,
         '.include "kit_cells.spice"',
         TIMING_LOADS,
         "vdd vdd 0 {vdd}",
         "vhalf vh 0 {vdd/2}",
+        "viso iso 0 0",
+        "rpend pend vdd 100k",
         "",
         "* switch turn-on",
         "* The latch is held 2 mV apart one way and then the other, and the mean of the two",
         "* conductances drops the latch's own offset, which would swamp 2 mV in a mismatch",
         "* sample.",
-        "vxp bl vh 1m",
-        "vxn blb vh -1m",
+        "vxp sl vh 1m",
+        "vxn slb vh -1m",
         f"vsrc sae_src 0 pwl(0 0 1n 0 1.1n {vdd})",
         f"vsrcb saeb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         "xbsae sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4",
         "xbsaeb saeb_src 0 0 vdd vdd sae_b sky130_fd_sc_hd__buf_4",
         "xsae sae sae_far 0 model_sense_line count=5",
         "xsaeb sae_b sae_b_far vdd model_sense_line_b count=5",
-        "xsa bl blb sae_far sae_b_far vdd 0 sense_amp",
+        "xsa vh vh sl slb iso sae_far sae_b_far pend vdd 0 sense_amp",
         "",
-        "* regenerating pairs",
-        f"cone_bl one_bl 0 {line}",
-        f"cone_blb one_blb 0 {line}",
-        f"czero_bl zero_bl 0 {line}",
-        f"czero_blb zero_blb 0 {line}",
-        "xone one_bl one_blb sae_far sae_b_far vdd 0 sense_amp",
-        "xzero zero_bl zero_blb sae_far sae_b_far vdd 0 sense_amp",
-        f".ic v(one_bl)={vdd / 2 + signal_one:.5f} v(one_blb)={vdd / 2:.5f}",
-        f".ic v(zero_bl)={vdd / 2:.5f} v(zero_blb)={vdd / 2 - signal_zero:.5f}",
+        "* regenerating pairs on their own nodes",
+        "xone vh vh one_sl one_slb iso sae_far sae_b_far pend vdd 0 sense_amp",
+        "xzero vh vh zero_sl zero_slb iso sae_far sae_b_far pend vdd 0 sense_amp",
+        f".ic v(one_sl)={vdd / 2 + signal:.5f} v(one_slb)={vdd / 2:.5f}",
+        f".ic v(zero_sl)={vdd / 2:.5f} v(zero_slb)={vdd / 2 - signal:.5f}",
         "",
-        "* held latches, nfet half and pfet half",
-        "vhn_p hn_bl 0 {vdd/2}",
-        "vhn_n hn_blb 0 {vdd/2}",
-        "vhp_p hp_bl 0 {vdd/2}",
-        "vhp_n hp_blb 0 {vdd/2}",
-        "xhn hn_bl hn_blb vdd vdd vdd 0 sense_amp",
-        "xhp hp_bl hp_blb 0 0 vdd 0 sense_amp",
+        "* held latches, nfet half and pfet half, and the one for the node capacitance",
+        "vhn_p hn_sl 0 {vdd/2}",
+        "vhn_n hn_slb 0 {vdd/2}",
+        "vhp_p hp_sl 0 {vdd/2}",
+        "vhp_n hp_slb 0 {vdd/2}",
+        "xhn vh vh hn_sl hn_slb iso vdd vdd pend vdd 0 sense_amp",
+        "xhp vh vh hp_sl hp_slb iso 0 0 pend vdd 0 sense_amp",
+        "vcn_p cn_sl 0 dc {vdd/2} ac 1",
+        "vcn_n cn_slb 0 dc {vdd/2} ac 0",
+        "xcn vh vh cn_sl cn_slb iso vdd 0 pend vdd 0 sense_amp",
         "",
         ".control",
-        "save sae_far one_bl one_blb zero_bl zero_blb vxp#branch vxn#branch vhn_p#branch vhn_n#branch"
+        "save sae_far one_sl one_slb zero_sl zero_slb vxp#branch vxn#branch vhn_p#branch vhn_n#branch"
         " vhp_p#branch vhp_n#branch",
+        "ac lin 1 10meg 10meg",
+        "let held = -1e15*imag(i(vcn_p))/(2*pi*1e7)",
+        "echo node_held_ff = $&held",
+        "alter vcn_n ac = 1",
+        "ac lin 1 10meg 10meg",
+        "let alike = -1e15*imag(i(vcn_p))/(2*pi*1e7)",
+        "echo node_alike_ff = $&alike",
         "tran 2p 4n 0 5p",
         "let g = (i(vxp) - i(vxn))/2e-3",
         f"let area_up = {SENTINEL}",
@@ -178,7 +189,7 @@ def latch_deck(env, line_ff, signal_one, signal_zero):
     ]
     for case in ("one", "zero"):
         lines += [
-            f"let diff_{case} = v({case}_bl) - v({case}_blb)",
+            f"let diff_{case} = v({case}_sl) - v({case}_slb)",
             f"let half_{case} = {SENTINEL}",
             f"meas tran half_{case} when diff_{case}=$&half rise=1",
             f"let regeneration_{case}_ns = 1e9*(half_{case} - tsae)",
@@ -190,14 +201,14 @@ def latch_deck(env, line_ff, signal_one, signal_zero):
                 f"let at_{name} = tsae + {(sample + 0.5) / SAMPLES}*(half_{case} - tsae)",
                 f"let bl_{name} = {SENTINEL}",
                 f"let blb_{name} = {SENTINEL}",
-                f"meas tran bl_{name} find v({case}_bl) at=$&at_{name}",
-                f"meas tran blb_{name} find v({case}_blb) at=$&at_{name}",
+                f"meas tran bl_{name} find v({case}_sl) at=$&at_{name}",
+                f"meas tran blb_{name} find v({case}_slb) at=$&at_{name}",
                 f"echo v_bl_{name} = $&bl_{name}",
                 f"echo v_blb_{name} = $&blb_{name}",
                 f'set bl_{name} = "$&bl_{name}"',
                 f'set blb_{name} = "$&blb_{name}"',
             ]
-    # i(vh?_p) and i(vh?_n) are the latch's currents into bl and blb. The line levels go
+    # i(vh?_p) and i(vh?_n) are the latch's currents into sl and slb. The node levels go
     # over in variables, because each op makes a new plot without the transient's vectors.
     for case in ("one", "zero"):
         for sample in range(SAMPLES):
@@ -247,12 +258,19 @@ def latch_parameters(figures):
     return result
 
 
-def latch_and_switch(env, line_ff, signal_one, signal_zero):
-    figures = run_with_kit_cells(env, "latch", latch_deck(env, line_ff, signal_one, signal_zero), ["sky130_fd_sc_hd__buf_4"])
-    switch, final = need(figures, ["switch_ns", "switch_final_us"], "latch")
+# The cut differential the regenerating pairs start from: a few noise sigmas above the
+# floor, where the search decides.
+LATCH_SIGNAL_V = 0.02
+
+
+def latch_and_switch(env):
+    figures = run_with_kit_cells(env, "latch", latch_deck(env, LATCH_SIGNAL_V), ["sky130_fd_sc_hd__buf_4"])
+    switch, final, held, alike = need(figures, ["switch_ns", "switch_final_us", "node_held_ff", "node_alike_ff"], "latch")
     if final <= 0.0:
         raise ModelError("latch: the latch does not regenerate after sae")
-    result = {"SWITCH_NS": switch}
+    if alike <= 0.0 or held < alike:
+        raise ModelError(f"latch: node capacitance {held:.4g} fF held, {alike:.4g} fF driven alike")
+    result = {"SWITCH_NS": switch, "C_LATCH_FF": alike, "C_LATCH_PAIR_FF": held - alike}
     result.update(latch_parameters(figures))
     return result, figures
 
@@ -272,7 +290,8 @@ def line_parameters(figures, loads):
 
 
 def line_deck(env):
-    """Capacitance of the middle pair's bl on the extracted core3, latches on, lines held."""
+    """Capacitance of the middle pair's bl on the extracted core3, lines held, iso high so the
+    latch node is on the line as it is while the cell shares its charge."""
     rows = " ".join(f"wl{r}" for r in range(16))
     lines = ["* model parameters: line and cell capacitance on core3"] + header(env) + [
         SOLVER,
@@ -286,8 +305,8 @@ def line_deck(env):
         "vblb1 blb1 0 {vdd/2}",
         "vbl2 bl2 0 {vdd/2}",
         "vblb2 blb2 0 {vdd/2}",
-        "vsae sae 0 {vdd}",
-        "vsaeb sae_b 0 0",
+        "vsae sae 0 0",
+        "vsaeb sae_b 0 {vdd}",
         "vpre pre 0 0",
         "vwde wde 0 0",
         "vdin din 0 0",
@@ -297,7 +316,10 @@ def line_deck(env):
     lines += [
         "vdwle dwle 0 0",
         "vdwlo dwlo 0 0",
-        f"xcore bl0 blb0 bl1 blb1 bl2 blb2 {rows} dwle dwlo pre wde din din din sae sae_b vhalf vdd 0 core3",
+        "viso iso 0 {vpp}",
+        "rpend pend vdd 100k",
+        f"xcore bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 {rows} dwle dwlo pre wde din din din iso sae sae_b pend"
+        " vhalf vdd 0 core3",
         "",
         ".control",
         "ac lin 1 10meg 10meg",
@@ -344,12 +366,13 @@ FINAL_AFTER_EDGE_NS = 5.0
 
 
 def timing_deck(env, loads):
-    """clk to wl_en, the word line, sae at fast code 0, and the charge sharing.
+    """clk to wl_en, the word line, the cut and sae at fast code 0, and the charge sharing.
 
     Two columns hang on word line 0. Cycle 0 writes 1 into the first and 0 into the
-    second, and cycle 1 reads both at fast code 0. The columns' latches are held off so
-    that the sharing runs its full course, and each read's differential is watched
-    against the word line.
+    second, and cycle 1 reads both at fast code 0. The columns' latches take iso from the
+    control but no sae, so the sharing runs its full course on line and latch node, and
+    each read's differential is watched against the word line. The cut is where iso falls
+    through VDD, a volt above the line's VHALF, where the isolation devices are off.
     """
     vdd = float(env["SIGNOFF_VDD"])
     rows = " ".join(f"wl{r}" for r in range(16))
@@ -384,8 +407,10 @@ def timing_deck(env, loads):
         "rtrim VSS trim 1k",
         "",
         "* control, delay line and word-line driver",
-        f"xcontrol clk en we addr addr addr addr d d d d d d dz d dl_out ra3 ra2 ra1 ra0 {registered}",
-        "+ pre wl_en dl_in wde sae sae_b ole VDD VSS control",
+        f"xcontrol clk en we addr addr addr addr d d d d d d dz d dl_out pend ra3 ra2 ra1 ra0 {registered}",
+        "+ pre wl_en dl_in wde iso sae sae_b ole VDD VPP VSS control",
+        "ciso iso VSS 35f",
+        "cpend pend VSS 8f",
         "xdelay dl_in dl_out trim trim trim trim fast VDD VSS delay_line",
         f"xwl ra3 ra2 ra1 ra0 wl_en {rows} dwle dwlo VDD VPP VSS wordline_driver",
         "xl0 wl0 VHALF VSS model_wordline_load count=6",
@@ -407,13 +432,13 @@ def timing_deck(env, loads):
         "* columns of pairs 0 and 1 with their latches held off",
         f"xpair bl blb VHALF VHALF {rows} dwle dwlo rsn rsnb VSS bitline_pair {values}",
         "xpre bl blb rsn rsnb pre wde rd0 VHALF VDD VSS precharge",
-        "xsa bl blb VSS VDD VDD VSS sense_amp",
+        "xsa bl blb sl slb iso VSS VDD pend VDD VSS sense_amp",
         f"xpairz blz blbz VHALF VHALF {rows} dwle dwlo rsnz rsnbz VSS bitline_pair {values}",
         "xprez blz blbz rsnz rsnbz pre wde rd1 VHALF VDD VSS precharge",
-        "xsaz blz blbz VSS VDD VDD VSS sense_amp",
+        "xsaz blz blbz slz slbz iso VSS VDD pend VDD VSS sense_amp",
         "",
         ".control",
-        "save v(clk) v(wl_en) v(wl0) v(sae_far) v(bl) v(blb) v(blz) v(blbz) v(xpair.sn0)",
+        "save v(clk) v(wl_en) v(wl0) v(iso) v(sae_far) v(bl) v(blb) v(blz) v(blbz) v(xpair.sn0)",
         f"tran 20p {TIMING_STOP_NS}n 0 1n",
         f"let half = {vdd / 2}",
         f"let vpp_half = {float(env['SIGNOFF_VPP']) / 2}",
@@ -422,10 +447,13 @@ def timing_deck(env, loads):
         f"let wl_en_read = {SENTINEL}",
         f"let wl_read = {SENTINEL}",
         f"let sae_read = {SENTINEL}",
+        f"let cut_read = {SENTINEL}",
+        f"let vdd_level = {vdd}",
         f"meas tran clk_read when v(clk)=$&half rise=1 from={read_edge - 1}n to={read_edge + 5}n",
         f"meas tran wl_en_read when v(wl_en)=$&half rise=1 from={read_edge - 1}n to={read_edge + 5}n",
         f"meas tran wl_read when v(wl0)=$&vpp_half rise=1 from={read_edge - 1}n to=$&final_at",
         f"meas tran sae_read when v(sae_far)=$&half rise=1 from={read_edge - 1}n to=$&final_at",
+        f"meas tran cut_read when v(iso)=$&vdd_level fall=1 from={read_edge - 1}n to=$&final_at",
     ]
     for name, difference in (("one", "v(bl) - v(blb)"), ("zero", "v(blbz) - v(blz)")):
         lines += [
@@ -448,8 +476,9 @@ def timing_deck(env, loads):
         "let clk_wl_en_ns = 1e9*(wl_en_read - clk_read)",
         "let wl_ns = 1e9*(wl_read - wl_en_read)",
         "let sae_fast0_ns = 1e9*(sae_read - wl_en_read)",
+        "let cut_ns = 1e9*(sae_read - cut_read)",
     ]
-    for name in ("clk_wl_en_ns", "wl_ns", "sae_fast0_ns", "tau_one_ns", "share_one_ns",
+    for name in ("clk_wl_en_ns", "wl_ns", "sae_fast0_ns", "cut_ns", "tau_one_ns", "share_one_ns",
                  "tau_zero_ns", "share_zero_ns", "final_one_mv", "final_zero_mv", "v_one"):
         lines.append(f"echo {name} = $&{name}")
     lines += [".endc", ".end"]
@@ -471,16 +500,17 @@ def pair_values(loads):
 
 def timing_parameters(env, loads):
     figures = run_with_kit_cells(env, "timing", timing_deck(env, loads), ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"])
-    names = ["clk_wl_en_ns", "wl_ns", "sae_fast0_ns", "share_one_ns", "share_zero_ns",
+    names = ["clk_wl_en_ns", "wl_ns", "sae_fast0_ns", "cut_ns", "share_one_ns", "share_zero_ns",
              "tau_one_ns", "tau_zero_ns", "v_one"]
     values = dict(zip(names, need(figures, names, "timing")))
-    for name in ("tau_one_ns", "tau_zero_ns", "clk_wl_en_ns", "wl_ns"):
+    for name in ("tau_one_ns", "tau_zero_ns", "clk_wl_en_ns", "wl_ns", "cut_ns"):
         if values[name] <= 0.0:
             raise ModelError(f"timing: {name} = {values[name]:.4g}, not positive")
     return {
         "CLK_WL_EN_NS": values["clk_wl_en_ns"],
         "WL_NS": values["wl_ns"],
         "SAE_FAST0_NS": values["sae_fast0_ns"],
+        "CUT_NS": values["cut_ns"],
         "SHARE_ONE_NS": values["share_one_ns"],
         "SHARE_ZERO_NS": values["share_zero_ns"],
         "TAU_ONE_NS": values["tau_one_ns"],
@@ -579,6 +609,18 @@ def delay_parameters(env):
     return result
 
 
+def noise_sigma_mv(env):
+    """Input noise of the latch, rms, from the latch_noise deck at this corner (an estimate
+    from .noise, as that deck says)."""
+    with open(os.path.join(ROOT, "benches", "latch_noise.sp")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    deck = "\n".join(["* latch input noise at this corner"] + header(env) + [body])
+    noise = need(run_deck(env["SIGNOFF_DIR"], "latch_noise", deck), ["total_noise_uv"], "latch_noise")[0]
+    if not 0.0 < noise < 1e5:
+        raise ModelError(f"latch_noise: {noise:.4g} uV")
+    return noise / 1000.0
+
+
 def parameters(env, loads):
     """The model's plusargs at this corner (all but OFFSET_MV and COUPLING_SCALE), and the
     block figures behind them."""
@@ -590,11 +632,9 @@ def parameters(env, loads):
     result["CD_NODE_FF"] = 1e15 * loads["cd"]
     timing, timing_figures = timing_parameters(env, loads)
 
-    # The regenerating pairs carry a line's whole load, and start from the column's signals.
-    line_ff = result["C_LINE_FF"] + result["CS_FF"] + result["CC_FF"] + result["CD_FF"] + result["CD_NODE_FF"]
-    latch, latch_figures = latch_and_switch(env, line_ff, 1e-3 * timing_figures["final_one_mv"],
-                                            1e-3 * timing_figures["final_zero_mv"])
+    latch, latch_figures = latch_and_switch(env)
     result.update(latch)
+    result["NOISE_MV"] = noise_sigma_mv(env)
 
     # Both ranges share the control path up to the delay line, so slow code 0 is fast code 0
     # moved by the difference of the delay line's own code-0 delays.
@@ -660,7 +700,8 @@ def calibrate(folder, values, mode, coupling_scale, offset_mv=0.0):
 
 
 def model_choice(env, loads, mode, coupling_scale):
-    """The model's calibrated code at this corner, for a transistor read run to start below."""
+    """The model's calibrated code at this corner, for a transistor read run to start below,
+    and the latch noise it was found with."""
     values, _ = parameters(env, loads)
     code, _, _ = calibrate(os.path.join(env["SIGNOFF_DIR"], f"model_sweep_{mode}"), values, mode, coupling_scale, 0.0)
-    return code
+    return code, values["NOISE_MV"]

@@ -115,6 +115,18 @@ def transistor_count(text, top):
     return count(top.lower(), set())
 
 
+# Bit-line wire of the drawn core3, from the latch-end port to the farthest cell. core3 is
+# extracted for capacitance only, so the read benches take the line's resistance from this
+# length and the metal's sheet resistance (sky130A metal1, 0.125 ohm a square).
+LINE_LENGTH_UM = 125.0
+LINE_WIDTH_UM = 0.2
+SHEET_OHM = 0.125
+
+
+def drawn_line_ohm():
+    return SHEET_OHM * LINE_LENGTH_UM / LINE_WIDTH_UM
+
+
 def _net(node):
     """Net of an extracted node: resistive pieces are named NET__piece."""
     return node.split("__", 1)[0].lower()
@@ -128,7 +140,8 @@ def middle_pair_loads(text):
     blb0, odd rows to bl2). cw_* is the rest of the line's wiring capacitance, taken as to
     ground: to VSS, the shields, supplies, word lines and the precharge and latch nets, but
     not to the couplings above or to any storage node. rw_* is the resistance from the port
-    to the farthest point of the line.
+    to the farthest point of the line: from the extracted pieces where the netlist has them,
+    and from the drawn length where it was extracted for capacitance only.
     """
     import numpy
 
@@ -168,6 +181,8 @@ def middle_pair_loads(text):
 
     def resistance(net):
         pieces = resistors.get(net)
+        if not resistors:
+            return drawn_line_ohm()
         if not pieces:
             raise NetlistError(f"core3 gives no wire resistance on {net}")
         nodes = sorted({node for first, second, _ in pieces for node in (first, second)})

@@ -9,6 +9,9 @@ import re
 import shutil
 import subprocess
 import sys
+import zlib
+
+import numpy
 
 from . import measure, model_params, netlist, patterns, rawfile
 
@@ -63,15 +66,50 @@ def core3_macro():
     lines = [
         ".subckt core3_macro clk en we a3 a2 a1 a0 " + data + " t3 t2 t1 t0 fast q2 q1 q0 dout2 dout1 dout0",
         "+ VDD VPP VHALF VSS",
-        f"xcontrol clk en we a3 a2 a1 a0 {data} dl_out ra3 ra2 ra1 ra0 {registered} pre wl_en dl_in wde sae sae_b ole VDD VSS control",
+        f"xcontrol clk en we a3 a2 a1 a0 {data} dl_out pend ra3 ra2 ra1 ra0 {registered} pre wl_en dl_in wde iso sae sae_b ole VDD VPP VSS control",
         "xdelay dl_in dl_out t3 t2 t1 t0 fast VDD VSS delay_line",
         f"xwordline ra3 ra2 ra1 ra0 wl_en {rows} dwle dwlo VDD VPP VSS wordline_driver",
-        f"xcore bl0 blb0 bl1 blb1 bl2 blb2 {rows} dwle dwlo pre wde rd0 rd1 rd2 sae sae_b VHALF VDD VSS core3",
+        f"xcore bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 {rows} dwle dwlo pre wde rd0 rd1 rd2 iso sae sae_b pend VHALF VDD VSS core3",
     ]
     for bit in range(3):
-        lines.append(f"xout{bit} bl{bit} blb{bit} ole q{bit} dout{bit} VDD VSS out_latch")
+        lines.append(f"xout{bit} sl{bit} slb{bit} ole q{bit} dout{bit} VDD VSS out_latch")
     lines.append(".ends core3_macro")
     return "\n".join(lines) + "\n"
+
+
+# Latch input noise: one seeded value a read, held from the start of the access across the
+# cut, stepped onto sl and slb through small capacitors. The step lands while iso is high,
+# so it spreads over the latch node and its line, and the differential it leaves is
+# NOISE_COUPLING over that total. The latch node is taken as 20 fF.
+NOISE_COUPLING_FF = 0.5
+NOISE_NODE_FF = 20.0
+NOISE_STEP_NS = 0.2
+
+
+def noise_seed(env, mode, coupling_scale, target):
+    """A fixed seed for each corner, sample and bench."""
+    key = f"{env.get('SIGNOFF_CORNER', '')}:{env.get('SIGNOFF_SEED', '')}:{mode}:{coupling_scale:g}:{target}"
+    return zlib.crc32(key.encode())
+
+
+def noise_lines(bits, sigma_mv, line_total_ff, seed, period, cycles):
+    """Seeded PWL steps, one value a cycle, on each latch's nodes."""
+    generator = numpy.random.default_rng(seed)
+    values = generator.normal(0.0, sigma_mv * 1e-3, size=(bits, cycles))
+    scale = (line_total_ff + NOISE_NODE_FF) / NOISE_COUPLING_FF
+    lines = [f"* latch input noise, {sigma_mv:.3f} mV rms at the cut, seed {seed}"]
+    for bit in range(bits):
+        points = ["0 0"]
+        for cycle in range(1, cycles):
+            rise = cycle * period + NOISE_STEP_NS
+            fall = cycle * period + period / 2 + 1.0
+            step = scale * values[bit, cycle] / 2
+            points.append(f"{rise:.3f}n 0 {rise + 0.05:.3f}n {step:.5g} {fall:.3f}n {step:.5g} {fall + 0.05:.3f}n 0")
+        lines.append(f"vnoise{bit} noise{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"enoise{bit} noiseb{bit} 0 noise{bit} 0 -1")
+        lines.append(f"cnoise{bit} noise{bit} xmac.sl{bit} {NOISE_COUPLING_FF}f")
+        lines.append(f"cnoiseb{bit} noiseb{bit} xmac.slb{bit} {NOISE_COUPLING_FF}f")
+    return lines
 
 
 def pair_parameters(loads, coupling_scale):
@@ -91,7 +129,7 @@ def pair_parameters(loads, coupling_scale):
     }
 
 
-def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", user=True):
+def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", user=True, noise_mv=None):
     vdd = float(env["SIGNOFF_VDD"])
     vpp = float(env["SIGNOFF_VPP"])
     period = PERIOD_NS[mode]
@@ -123,10 +161,12 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
         f"vvhalf vhalf_source 0 {vdd / 2}",
         "rvhalf vhalf_source VHALF 1k",
         f"vbench VDDB 0 {vdd}",
+        "* the input drivers' own supply, counted in the power figure",
+        f"vinputs VDDI 0 {vdd}",
         "",
         "* clock through a kit buffer",
         f"vclk clk_source 0 pulse(0 {vdd} {period}n 100p 100p {high - 0.1}n {period}n)",
-        "xclk clk_source VSS VSS VDDB VDDB clk sky130_fd_sc_hd__buf_8",
+        "xclk clk_source VSS VSS VDDI VDDI clk sky130_fd_sc_hd__buf_8",
         "vvss VSS 0 0",
         "",
         "* reset, mode and start code",
@@ -154,7 +194,7 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
     lines.append("")
     lines.append("* core inputs through kit buffers")
     for name, pin in zip(DIGITAL_OUT[:19], DRIVEN):
-        lines.append(f"xdrive_{pin} {name} VSS VSS VDDB VDDB {pin} sky130_fd_sc_hd__buf_1")
+        lines.append(f"xdrive_{pin} {name} VSS VSS VDDI VDDI {pin} sky130_fd_sc_hd__buf_1")
     lines.append("")
     lines.append("* q loads of the bridge, dout pin loads")
     for bit in range(bits):
@@ -173,13 +213,22 @@ def build_deck(env, mode, coupling_scale, start_code, loads, target="macro", use
     else:
         dut = f"xmac {pins} VDD VPP VHALF VSS core3_macro"
     lines += ["", "* device under test", dut, ""]
+    # a balanced latch with nothing at the cut must decide at random, as silicon does
+    if noise_mv is None or not noise_mv > 0.0:
+        raise BenchError(f"no latch noise for the read ({noise_mv})")
+    params = pair_parameters(loads, coupling_scale)
+    line_total = 1e15 * (params["cw"] + params["ccp"] + params["cc"]) + 25.0
+    seed = noise_seed(env, mode, coupling_scale, target)
+    lines += noise_lines(bits, noise_mv, line_total, seed, period, MAX_CYCLES) + [""]
     saved = ["clk", "ready", "done", "ph1", "ph0", "c_we", "c_a3", "c_a2", "c_a1", "c_a0", "cal_fail"]
     saved += [f"c_d{i}" for i in range(8)] + [f"cal{i}" for i in range(4)] + [f"c_t{i}" for i in range(4)]
     saved += [f"dout{i}" for i in range(bits)]
     saved += [f"xmac.bl{i}" for i in range(bits)] + [f"xmac.blb{i}" for i in range(bits)]
+    saved += [f"xmac.sl{i}" for i in range(bits)] + [f"xmac.slb{i}" for i in range(bits)]
+    saved += ["xmac.iso" if target == "core3" else "xmac.iso_p0", "xmac.pend", "xmac.ole"]
     saved += sorted(set(sae_node(target, i) for i in range(bits)))
     saved += ["xmac.wl0", "xmac.wl15", "xmac.wl_en", "xmac.dl_out"]
-    vectors = " ".join(f"v({name})" for name in saved) + " i(vvdd) i(vvpp) i(vvhalf) v(vhalf_source) v(VDD) v(VPP)"
+    vectors = " ".join(f"v({name})" for name in saved) + " i(vvdd) i(vvpp) i(vvhalf) i(vinputs) v(vhalf_source) v(VDD) v(VPP)"
     lines += [
         f".save {vectors}",
         # a largest step of 2 ns kept every figure within 0.1% of 0.5 ns and saved 6% of the iterations
@@ -290,6 +339,7 @@ def figures(waves, vdd, start_code, target="macro", user=True):
         (get("vdd"), waves["i(vvdd)"]),
         (get("vpp"), waves["i(vvpp)"]),
         (get("vhalf_source"), waves["i(vvhalf)"]),
+        (get("vdd"), waves["i(vinputs)"]),
     ]
     code = int(measure.bits_at(t, [get(f"cal{i}") for i in (3, 2, 1, 0)], t[-1], level)[0])
     failed = bool(measure.sample(t, get("cal_fail"), t[-1])[0] > level)
@@ -301,7 +351,8 @@ def figures(waves, vdd, start_code, target="macro", user=True):
         "power_mw": measure.mean_power_mw(t, supplies, verify[0][0], power_stop[0]),
         "cal_code": code,
         "cal_fail": int(failed),
-        "failed_codes": (16 - start_code) if failed else (code - 1 - start_code),
+        # with cal_fail the logic keeps the range's last code, which failed too
+        "failed_codes": (code + 1 - start_code) if failed else (code - 1 - start_code),
         "first_pass_code": -1 if failed else code - 1,
         "ready_ns": ready_time * 1e9,
     }
@@ -317,6 +368,15 @@ def printed_figures(target, user):
     return printed
 
 
+def fast_last_code():
+    """The fast range's last usable code, as the calibration logic sets it."""
+    with open(os.path.join(ROOT, "rtl", "ormsense_cal.sv")) as handle:
+        match = re.search(r"parameter int FAST_LAST_CODE = (\d+)", handle.read())
+    if not match:
+        raise BenchError("the logic sets no FAST_LAST_CODE")
+    return int(match.group(1))
+
+
 def start_below(model_code):
     """The transistors' search starts three codes below the model's choice, clamped at 0."""
     if not 0 <= model_code <= 15:
@@ -330,6 +390,8 @@ def main(argv=None):
     parser.add_argument("--coupling-scale", type=float, default=1.0)
     # by default the search starts three codes below the model's choice at this corner
     parser.add_argument("--start-code", type=int, default=None)
+    # start one below the fast range's last usable code, to judge the access there
+    parser.add_argument("--start-last", action="store_true")
     parser.add_argument("--target", choices=sorted(BITS), default="macro")
     # user words cost eight accesses, so only the run whose rows read them has them
     parser.add_argument("--no-user", dest="user", action="store_false")
@@ -341,10 +403,14 @@ def main(argv=None):
         with open(env["SIGNOFF_NETLIST"]) as handle:
             loads = netlist.middle_pair_loads(handle.read())
         model_code = None
+        if args.start_last:
+            args.start_code = fast_last_code() - 1
         if args.start_code is None:
-            model_code = model_params.model_choice(env, loads, args.mode, args.coupling_scale)
+            model_code, noise_mv = model_params.model_choice(env, loads, args.mode, args.coupling_scale)
             args.start_code = start_below(model_code)
-        deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, loads, args.target, args.user)
+        else:
+            noise_mv = model_params.noise_sigma_mv(env)
+        deck = build_deck(env, args.mode, args.coupling_scale, args.start_code, loads, args.target, args.user, noise_mv)
         shutil.copyfile(COSIM[args.user], os.path.join(env["SIGNOFF_DIR"], LOGIC_COPY))
         log = run_ngspice(env["SIGNOFF_DIR"], deck)
         waves = rawfile.read_raw(os.path.join(env["SIGNOFF_DIR"], "read.raw"))
@@ -357,6 +423,7 @@ def main(argv=None):
     if model_code is not None:
         stats["model_cal_code"] = model_code
     stats["start_code"] = args.start_code
+    stats["noise_mv"] = f"{noise_mv:.4f}"
     with open(os.path.join(env["SIGNOFF_DIR"], "read.cir")) as handle:
         deck_text = handle.read()
     with open(env["SIGNOFF_NETLIST"]) as handle:
@@ -384,7 +451,7 @@ def main(argv=None):
     for key, value in pair_parameters(loads, args.coupling_scale).items():
         scaled = value * 1e15 if key.startswith("c") else value
         print(f"pair_{key}_{'ff' if key.startswith('c') else 'ohm'} = {scaled:.4g}")
-    for key in ("model_cal_code", "start_code", "transistors", "points", "analysis_s"):
+    for key in ("model_cal_code", "start_code", "noise_mv", "transistors", "points", "analysis_s"):
         if key in stats:
             print(f"{key} = {stats[key]}")
     for key in printed:

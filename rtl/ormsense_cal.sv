@@ -3,13 +3,16 @@
 // (row r holds word r >> 1, bit i of word k is bit i mod 3 of k), then reads the
 // rows at rising trim codes from start_code. The first code that reads every row
 // correctly, plus one guard step, becomes cal_code; a change of mode reruns it all.
+// The fast range ends at FAST_LAST_CODE, the last code whose access stays within 6 ns
+// at the slow corner, so a search that needs a later code ends with cal_fail.
 // Everything runs on the falling clock edge: an access happens in the high phase,
 // so q is settled at its end, and the next access is launched half a cycle ahead
 // of the core's input registers.
 `timescale 1ns/1ps
 
 module ormsense_cal #(
-    parameter int SETTLE_CYCLES = 2    // delay-line bias settles within 15 ns at every corner run
+    parameter int SETTLE_CYCLES = 2,   // delay-line bias settles within 15 ns at every corner run
+    parameter int FAST_LAST_CODE = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -65,6 +68,9 @@ module ormsense_cal #(
     endfunction
 
     wire read_wrong = checking && (q != pattern_word(checked_row[3:1]));
+
+    // last code the range may keep
+    wire [3:0] last_code = mode_cal ? 4'(FAST_LAST_CODE) : 4'd15;
 
     // reset release and mode, synchronised to the falling edge
     always_ff @(negedge clk or negedge rst_n)
@@ -152,7 +158,7 @@ module ormsense_cal #(
                         cal_we   <= 1'b1;
                         cal_addr <= checked_row;
                         cal_din  <= pattern_word(checked_row[3:1]);
-                        if (search_code == 4'd15) begin
+                        if (search_code >= last_code) begin
                             cal_fail <= 1'b1;
                             state    <= REWRITE;
                         end else begin
@@ -162,10 +168,10 @@ module ormsense_cal #(
                             state       <= REWRITE;
                         end
                     end else if (checking && checked_row == 4'd15) begin
-                        if (search_code == 4'd15) begin
+                        if (search_code >= last_code) begin
                             cal_fail <= 1'b1;
-                            trim     <= 4'd15;
-                            cal_code <= 4'd15;
+                            trim     <= last_code;
+                            cal_code <= last_code;
                         end else begin
                             trim     <= search_code + 1'b1;
                             cal_code <= search_code + 1'b1;
@@ -183,8 +189,8 @@ module ormsense_cal #(
 
                 REWRITE: begin
                     if (cal_fail) begin
-                        trim     <= 4'd15;
-                        cal_code <= 4'd15;
+                        trim     <= last_code;
+                        cal_code <= last_code;
                         ready    <= 1'b1;
                         state    <= DONE;
                     end else begin

@@ -137,3 +137,15 @@ def test_power_known_answer():
     assert measure.mean_power_mw(t, [(voltage, current)], 50e-9, 100e-9) == pytest.approx(0.6, rel=0.01)
     with pytest.raises(measure.MeasureError):
         measure.mean_power_mw(t, [(voltage, current)], 60e-9, 60e-9)
+
+
+def test_power_back_flow_not_credited():
+    t = np.linspace(0, 100e-9, 1001)
+    voltage = np.full_like(t, 1.0)
+    drawn = np.full_like(t, -2e-4)
+    # a second source that takes 0.1 mW back for the first half, then gives 0.1 mW
+    returned = np.where(t < 50e-9, 1e-4, -1e-4)
+    total = measure.mean_power_mw(t, [(voltage, drawn), (voltage, returned)], 0.0, 100e-9)
+    assert total == pytest.approx(0.25, rel=0.02)
+    # the same two in the other order
+    assert measure.mean_power_mw(t, [(voltage, returned), (voltage, drawn)], 0.0, 100e-9) == pytest.approx(total)

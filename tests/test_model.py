@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 
 import pytest
@@ -13,7 +14,8 @@ def plain_values(**changes):
     values = {
         "G_N_ONE_US": 200.0, "G_P_ONE_US": -100.0, "G_N_ZERO_US": 200.0, "G_P_ZERO_US": -100.0, "C_LINE_FF": 70.0, "CS_FF": 30.0,
         "CC_FF": 0.0, "CD_FF": 0.0, "CD_NODE_FF": 0.0, "VDD": 1.8, "V_ONE": 1.7,
-        "SWITCH_NS": 0.0, "CLK_WL_EN_NS": 0.2, "WL_NS": 0.4, "SHARE_ONE_NS": 0.05,
+        "C_LATCH_FF": 20.0, "C_LATCH_PAIR_FF": 0.0, "NOISE_MV": 1.0,
+        "SWITCH_NS": 0.0, "CUT_NS": 0.05, "CLK_WL_EN_NS": 0.2, "WL_NS": 0.4, "SHARE_ONE_NS": 0.05,
         "SHARE_ZERO_NS": 0.0, "TAU_ONE_NS": 0.2, "TAU_ZERO_NS": 0.2,
     }
     for mode in ("FAST", "SLOW"):
@@ -32,25 +34,48 @@ def read_image(tmp_path_factory):
     return folder, image
 
 
-def model_read(read_image, values, sae_ns=20.0, extra=()):
+def model_read(read_image, values, sae_ns=20.0, dv_sae_mv=(50.0, 50.0), extra=()):
     folder, image = read_image
-    args = model_params.plusargs(values, 1.0, 0.0) + [f"+SAE_ROW0_NS={sae_ns}", f"+SAE_ROW1_NS={sae_ns}"] + list(extra)
+    args = model_params.plusargs(values, 1.0, 0.0) + [f"+SAE_ROW0_NS={sae_ns}", f"+SAE_ROW1_NS={sae_ns}"]
+    args += [f"+DV_SAE_ROW0_MV={dv_sae_mv[0]}", f"+DV_SAE_ROW1_MV={dv_sae_mv[1]}"] + list(extra)
     return model_params.run_logic(folder, image, args)
 
 
 @needs_icarus
-def test_uncoupled_latch_regenerates_at_gm_over_c(read_image):
-    # With Cc = Cd = 0, lambda1 = (g_mn + g_mp) / C and the time to half rail is
-    # ln((VDD/2) / dv0) / lambda1; a swapped G_P sign gives 100/C, a lost factor 2 twice the time.
+def test_isolated_latch_regenerates_at_gm_over_its_node(read_image):
+    # On its own node, lambda1 = (g_mn + g_mp) / C_LATCH and the time to half rail is
+    # ln((VDD/2) / dv0) / lambda1; a swapped G_P sign gives 100/C, the line's capacitance in
+    # place of the node's five times the time.
     values = plain_values()
     figures = model_read(read_image, values)
     capacitance = values["C_LINE_FF"] + values["CS_FF"]
-    rate = (values["G_N_ONE_US"] - values["G_P_ONE_US"]) / capacitance
+    rate = (values["G_N_ONE_US"] - values["G_P_ONE_US"]) / values["C_LATCH_FF"]
     signal = (values["V_ONE"] - values["VDD"] / 2) * values["CS_FF"] / capacitance
     assert figures["model_dv_sae_mv_row0"] == pytest.approx(1000 * signal, rel=1e-3)
     expected = math.log(values["VDD"] / 2 / signal) / rate
     assert figures["model_sense_ns_row0"] == pytest.approx(expected, abs=0.002)
+    assert figures["model_sense_from_sae_ns_row0"] == pytest.approx(math.log(0.9 / 0.05) / rate, abs=0.002)
     assert figures["model_bit_row0"] == 1
+
+
+@needs_icarus
+def test_latch_pair_coupling_enters_through_the_roots(read_image):
+    # With C_LATCH_PAIR = Cc, A = C (C + 2 Cc) and B = 2 Cc G, so lambda1 = G / (C + 2 Cc).
+    values = plain_values(C_LATCH_PAIR_FF=5.0)
+    figures = model_read(read_image, values)
+    rate = (values["G_N_ONE_US"] - values["G_P_ONE_US"]) / (values["C_LATCH_FF"] + 2 * 5.0)
+    assert figures["model_sense_from_sae_ns_row0"] == pytest.approx(math.log(0.9 / 0.05) / rate, abs=0.002)
+
+
+@needs_icarus
+def test_cut_holds_the_differential_before_sae(read_image):
+    # Sharing starts 0.45 ns after wl_en. With sae at 0.48 ns and the cut 0.05 ns earlier
+    # the latch holds nothing of it, and inside the noise floor the read is taken as wrong.
+    early = model_read(read_image, plain_values(), sae_ns=0.48)
+    assert early["model_dv_sae_mv_row0"] == pytest.approx(0.0, abs=1e-6)
+    assert early["model_bit_row0"] == 0
+    late = model_read(read_image, plain_values(CUT_NS=0.0), sae_ns=0.48)
+    assert late["model_dv_sae_mv_row0"] > 0.0
 
 
 @needs_icarus
@@ -66,21 +91,36 @@ def test_neighbours_swinging_the_other_way_slow_the_pair(read_image):
     coupled = model_read(read_image, plain_values(CC_FF=4.0, CD_FF=3.0))
     assert coupled["model_dv_sae_mv_row0"] < quiet["model_dv_sae_mv_row0"]
     assert coupled["model_sense_ns_row0"] > quiet["model_sense_ns_row0"]
+    # the latch itself is isolated, so from the same differential at sae it is as fast
+    assert coupled["model_sense_from_sae_ns_row0"] == pytest.approx(quiet["model_sense_from_sae_ns_row0"], abs=0.002)
+
+
+def fast_last_code():
+    """The fast range's last code, as the logic sets it."""
+    with open(model_params.CAL_SOURCE) as handle:
+        return int(re.search(r"parameter int FAST_LAST_CODE = (\d+)", handle.read()).group(1))
 
 
 @needs_icarus
 def test_dead_array_fails_calibration(tmp_path):
+    last = fast_last_code()
     code, failed, fail = model_params.calibrate(str(tmp_path), plain_values(CS_FF=0.0), "fast", 1.0)
+    assert (code, failed, fail) == (last, last + 1, 1)
+    code, failed, fail = model_params.calibrate(str(tmp_path), plain_values(CS_FF=0.0), "slow", 1.0)
     assert (code, failed, fail) == (15, 16, 1)
 
 
 @needs_icarus
-def test_late_signal_passes_only_at_code_15(tmp_path):
-    # Sharing starts 0.2 ns after fast code 15 fires. Against a 50 mV offset allowance only
-    # code 15 still gets enough of the late charge, and a first pass at 15 is a failure.
-    values = plain_values(SHARE_ONE_NS=4.9, SHARE_ZERO_NS=4.9)
-    code, failed, fail = model_params.calibrate(str(tmp_path), values, "fast", 1.0, offset_mv=50.0)
-    assert (code, fail) == (15, 1)
+def test_signal_after_the_cut_is_not_seen(tmp_path):
+    # Sharing starts at 3.3 ns from wl_en, where code 9 fires sae and has cut 0.05 ns
+    # earlier, so code 9 sees nothing and code 10 passes first. A late latch on the lines
+    # would pass at 9. In fast mode that first pass is past the range's last usable code.
+    values = plain_values(SHARE_ONE_NS=2.9, SHARE_ZERO_NS=2.9)
+    code, failed, fail = model_params.calibrate(str(tmp_path / "slow"), values, "slow", 1.0)
+    assert (code, failed, fail) == (11, 10, 0)
+    if fast_last_code() <= 10:
+        code, failed, fail = model_params.calibrate(str(tmp_path / "fast"), values, "fast", 1.0)
+        assert (code, fail) == (fast_last_code(), 1)
 
 
 def test_each_direction_takes_its_own_conductances(read_image):
@@ -90,36 +130,48 @@ def test_each_direction_takes_its_own_conductances(read_image):
     base = model_read(read_image, values)
     fast_zero = model_read(read_image, plain_values(G_N_ZERO_US=400.0, G_P_ZERO_US=-200.0))
     fast_one = model_read(read_image, plain_values(G_N_ONE_US=400.0, G_P_ONE_US=-200.0))
-    assert fast_zero["model_sense_ns_row0"] == pytest.approx(base["model_sense_ns_row0"], abs=0.002)
-    assert fast_zero["model_sense_ns_row1"] == pytest.approx(base["model_sense_ns_row1"] / 2, abs=0.003)
-    assert fast_one["model_sense_ns_row0"] == pytest.approx(base["model_sense_ns_row0"] / 2, abs=0.003)
-    assert fast_one["model_sense_ns_row1"] == pytest.approx(base["model_sense_ns_row1"], abs=0.002)
+    for name in ("model_sense_ns", "model_sense_from_sae_ns"):
+        assert fast_zero[f"{name}_row0"] == pytest.approx(base[f"{name}_row0"], abs=0.002)
+        assert fast_zero[f"{name}_row1"] == pytest.approx(base[f"{name}_row1"] / 2, abs=0.003)
+        assert fast_one[f"{name}_row0"] == pytest.approx(base[f"{name}_row0"] / 2, abs=0.003)
+        assert fast_one[f"{name}_row1"] == pytest.approx(base[f"{name}_row1"], abs=0.002)
 
 
 def test_missing_plusarg_is_fatal(read_image):
     args = [arg for arg in model_params.plusargs(plain_values(), 1.0, 0.0) if not arg.startswith("+G_N_ZERO_US=")]
     with pytest.raises(model_params.ModelError):
-        model_params.run_logic(*read_image, args + ["+SAE_ROW0_NS=2", "+SAE_ROW1_NS=2"])
+        model_params.run_logic(*read_image, args + ["+SAE_ROW0_NS=2", "+SAE_ROW1_NS=2", "+DV_SAE_ROW0_MV=50",
+                                                    "+DV_SAE_ROW1_MV=50"])
+
+
+def test_missing_transistor_differential_is_fatal(read_image):
+    args = model_params.plusargs(plain_values(), 1.0, 0.0)
+    with pytest.raises(model_params.ModelError):
+        model_params.run_logic(*read_image, args + ["+SAE_ROW0_NS=2", "+SAE_ROW1_NS=2", "+DV_SAE_ROW0_MV=50"])
 
 
 def test_garbled_plusarg_is_fatal(read_image):
     args = ["+G_N_ONE_US=abc" if arg.startswith("+G_N_ONE_US=") else arg
             for arg in model_params.plusargs(plain_values(), 1.0, 0.0)]
     with pytest.raises(model_params.ModelError):
-        model_params.run_logic(*read_image, args + ["+SAE_ROW0_NS=2", "+SAE_ROW1_NS=2"])
+        model_params.run_logic(*read_image, args + ["+SAE_ROW0_NS=2", "+SAE_ROW1_NS=2", "+DV_SAE_ROW0_MV=50",
+                                                    "+DV_SAE_ROW1_MV=50"])
 
 
 def test_worst_sense_error_in_both_orders():
     transistor = {"transistor_sense_ns_row0": 1.0, "transistor_sense_ns_row1": 2.0}
-    first = {"model_sense_ns_row0": 1.2, "model_sense_ns_row1": 2.1, "model_bit_row0": 1, "model_bit_row1": 1}
-    second = {"model_sense_ns_row0": 1.05, "model_sense_ns_row1": 1.5, "model_bit_row0": 1, "model_bit_row1": 1}
+    first = {"model_sense_from_sae_ns_row0": 1.2, "model_sense_from_sae_ns_row1": 2.1, "model_bit_row0": 1,
+             "model_bit_row1": 1}
+    second = {"model_sense_from_sae_ns_row0": 1.05, "model_sense_from_sae_ns_row1": 1.5, "model_bit_row0": 1,
+              "model_bit_row1": 1}
     assert model_bench.sense_error_pct(transistor, first) == pytest.approx(20.0)
     assert model_bench.sense_error_pct(transistor, second) == pytest.approx(25.0)
 
 
 def test_wrong_model_read_fails():
     transistor = {"transistor_sense_ns_row0": 1.0, "transistor_sense_ns_row1": 1.0}
-    model = {"model_sense_ns_row0": 1.0, "model_sense_ns_row1": 1.0, "model_bit_row0": 0, "model_bit_row1": 1}
+    model = {"model_sense_from_sae_ns_row0": 1.0, "model_sense_from_sae_ns_row1": 1.0, "model_bit_row0": 0,
+             "model_bit_row1": 1}
     with pytest.raises(model_params.ModelError):
         model_bench.sense_error_pct(transistor, model)
 
@@ -160,10 +212,12 @@ def test_latch_that_does_not_regenerate_fails():
 
 def test_latch_deck_starts_each_pair_from_its_signal():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
-    deck = model_params.latch_deck(env, 100.0, 0.25, 0.3)
-    assert ".ic v(one_bl)=1.15000 v(one_blb)=0.90000" in deck
-    assert ".ic v(zero_bl)=0.90000 v(zero_blb)=0.60000" in deck
-    assert deck.count("100.0000f") == 4
+    deck = model_params.latch_deck(env, 0.25)
+    assert ".ic v(one_sl)=1.15000 v(one_slb)=0.90000" in deck
+    assert ".ic v(zero_sl)=0.90000 v(zero_slb)=0.65000" in deck
+    # every latch isolated from its lines
+    assert "viso iso 0 0" in deck
+    assert deck.count(" iso ") >= 6
 
 
 def test_failed_block_simulation_fails():
@@ -193,11 +247,12 @@ def canned_decks(monkeypatch, tmp_path, slow_delays=None):
     slow_delays = slow_delays or [0.3 + 0.7 * code for code in range(16)]
     figures = {
         "line": {"line_total_ff": 72.0, "line_open_ff": 100.0},
-        "timing": {"clk_wl_en_ns": 0.13, "wl_ns": 0.32, "sae_fast0_ns": 0.5, "share_one_ns": 0.06,
+        "timing": {"clk_wl_en_ns": 0.13, "wl_ns": 0.32, "sae_fast0_ns": 0.5, "cut_ns": 0.04, "share_one_ns": 0.06,
                    "share_zero_ns": 0.01, "tau_one_ns": 0.24, "tau_zero_ns": 0.18, "v_one": 1.78,
                    "final_one_mv": 240.0, "final_zero_mv": 266.0},
         "latch": {"switch_ns": 0.07, "switch_final_us": 330.0, "regeneration_one_ns": 0.55,
-                  "regeneration_zero_ns": 0.58},
+                  "regeneration_zero_ns": 0.58, "node_held_ff": 24.0, "node_alike_ff": 21.0},
+        "latch_noise": {"total_noise_uv": 800.0},
         "delay": {},
     }
     for sample in range(model_params.SAMPLES):
@@ -208,6 +263,9 @@ def canned_decks(monkeypatch, tmp_path, slow_delays=None):
         figures["delay"][f"d_fast_{code}_ns"] = fast_delays[code]
         figures["delay"][f"d_slow_{code}_ns"] = slow_delays[code]
     monkeypatch.setattr(model_params, "run_deck", lambda directory, name, deck: dict(figures[name]))
+    monkeypatch.setattr(model_params, "ROOT", str(tmp_path))
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "latch_noise.sp").write_text("latch_noise title\n.end\n")
     monkeypatch.setattr(model_params.netlist, "kit_cells", lambda names, defined: "")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt core3 a b\n.ends\n")
@@ -230,6 +288,10 @@ def test_sense_enable_of_each_code_from_the_block_figures(monkeypatch, tmp_path)
     assert values["G_P_ZERO_US"] == pytest.approx(-50.0)
     assert values["C_LINE_FF"] == pytest.approx(72.0 - 3.0 - 0.6)
     assert values["CS_FF"] == pytest.approx(28.0)
+    assert values["C_LATCH_FF"] == pytest.approx(21.0)
+    assert values["C_LATCH_PAIR_FF"] == pytest.approx(3.0)
+    assert values["CUT_NS"] == pytest.approx(0.04)
+    assert values["NOISE_MV"] == pytest.approx(0.8)
     assert extra["block_share_zero_mv"] == 266.0
 
 

@@ -45,3 +45,10 @@ def test_line_without_wiring_fails():
     text = "\n".join(line for line in case_text().splitlines() if not line.startswith(("C7 ", "C9 ")))
     with pytest.raises(netlist.NetlistError, match="wiring capacitance on blb1"):
         netlist.middle_pair_loads(text)
+
+
+def test_capacitance_only_takes_the_drawn_line():
+    text = "\n".join(line for line in case_text().splitlines() if not line.startswith("R"))
+    loads = netlist.middle_pair_loads(text)
+    assert loads["rw_bl"] == pytest.approx(netlist.SHEET_OHM * netlist.LINE_LENGTH_UM / netlist.LINE_WIDTH_UM)
+    assert loads["rw_blb"] == loads["rw_bl"]

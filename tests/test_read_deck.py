@@ -28,7 +28,7 @@ def deck_for(tmp_path, target, scale=1.0, loads=LOADS):
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_VPP": "3.3",
     }
-    return read_bench.build_deck(env, "fast", scale, 0, loads, target)
+    return read_bench.build_deck(env, "fast", scale, 0, loads, target, noise_mv=0.8)
 
 
 def bridge_outputs(deck):
@@ -103,3 +103,53 @@ def test_search_starts_three_below_the_model(model_code, start):
 def test_model_code_out_of_range_fails(model_code):
     with pytest.raises(read_bench.BenchError):
         read_bench.start_below(model_code)
+
+
+@pytest.mark.parametrize("target", ["macro", "core3"])
+def test_every_latch_carries_seeded_noise(tmp_path, target):
+    deck = deck_for(tmp_path, target)
+    bits = read_bench.BITS[target]
+    for bit in range(bits):
+        assert f"cnoise{bit} noise{bit} xmac.sl{bit} " in deck
+        assert f"cnoiseb{bit} noiseb{bit} xmac.slb{bit} " in deck
+    assert f"vnoise{bits} " not in deck
+    # the same corner and seed give the same deck; another seed another
+    assert deck == deck_for(tmp_path, target)
+
+
+def test_noise_is_sized_to_the_differential_at_the_cut():
+    # 1 mV rms over 40 fF of line plus the 20 fF node through 0.5 fF: steps of 60 mV rms on each
+    # side, 120 fold the differential they leave
+    lines = read_bench.noise_lines(1, 1.0, 40.0, seed=7, period=20.0, cycles=2001)
+    values = [float(value) for value in re.findall(r"n (-?[0-9.]+(?:e[-+]?[0-9]+)?)", lines[1].split("pwl(", 1)[1])]
+    steps = values[1::4]
+    coupling = read_bench.NOISE_COUPLING_FF / (40.0 + read_bench.NOISE_NODE_FF)
+    differential = [2 * step * coupling for step in steps]
+    rms = (sum(value * value for value in differential) / len(differential)) ** 0.5
+    assert rms == pytest.approx(1e-3, rel=0.05)
+    assert sum(1 for value in differential if value > 0) == pytest.approx(len(differential) / 2, rel=0.1)
+
+
+def test_other_seed_other_noise():
+    first = read_bench.noise_lines(1, 1.0, 40.0, seed=1, period=20.0, cycles=10)
+    second = read_bench.noise_lines(1, 1.0, 40.0, seed=2, period=20.0, cycles=10)
+    assert first[1] != second[1]
+    assert first == read_bench.noise_lines(1, 1.0, 40.0, seed=1, period=20.0, cycles=10)
+
+
+@pytest.mark.parametrize("noise", [None, 0.0, -1.0])
+def test_read_without_noise_fails(tmp_path, noise):
+    env = {
+        "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
+        "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_VPP": "3.3",
+    }
+    with pytest.raises(read_bench.BenchError):
+        read_bench.build_deck(env, "fast", 1.0, 0, LOADS, "macro", noise_mv=noise)
+
+
+def test_fast_last_code_comes_from_the_logic():
+    last = read_bench.fast_last_code()
+    assert 0 < last <= 15
