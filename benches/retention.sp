@@ -1,7 +1,8 @@
 retention: stored 1 and stored 0 decaying while other rows are read and written
 
-* We write a 1 and a 0 through the access device at {vpp} and close the word line to VSS.
-* Then, as reads and writes of other rows do, each bit-line spends half of every 20 ns
+* The cells start from the levels that the retention_write deck's restore left (v_high and
+* v_low, which the retention bench sets), with the word line at VSS. Then, as reads and
+* writes of other rows do, each bit-line spends half of every 20 ns
 * cycle at the rail opposite to its cell's level (0 V under the stored 1, VDD under the
 * stored 0) and the other half at VHALF. The stored 1 then sees Vgs = 0 for half the time,
 * its worst case, where a line held at VHALF gives Vgs = -VDD/2.
@@ -20,29 +21,30 @@ retention: stored 1 and stored 0 decaying while other rows are read and written
 .include spice/dram_cell.spice
 
 .param cbl=35f
+.param v_high=1.5 v_low=0.1
 .csparam cbl={cbl}
 
 * supplies
 vhalfsrc halfsrc 0 {vdd/2}
 rhalf halfsrc vhalf 1k
 
-* word line from its driver, open from 2 ns to 22 ns
-vwl wlsrc 0 pwl(0 0 2n 0 2.3n {vpp} 22n {vpp} 22.3n 0)
+* word line held at VSS by its driver
+vwl wlsrc 0 0
 rwl wlsrc wl 100
 
-* write drivers, then VHALF once the word line is closed
-* A second source in series adds the half-cycle swing to the opposite rail from 40 ns.
-vbl1 bl1wr 0 pwl(0 {vdd} 25n {vdd} 25.3n {vdd/2})
+* lines at VHALF, with the half-cycle swing to the opposite rail from 40 ns
+vbl1 bl1wr 0 {vdd/2}
 vbl1swing bl1src bl1wr pulse(0 {-vdd/2} 40n 0.3n 0.3n 9.7n 20n)
 rbl1 bl1src bl1 1k
 cbl1 bl1 0 {cbl}
-vbl0 bl0wr 0 pwl(0 0 25n 0 25.3n {vdd/2})
+vbl0 bl0wr 0 {vdd/2}
 vbl0swing bl0src bl0wr pulse(0 {vdd/2} 40n 0.3n 0.3n 9.7n 20n)
 rbl0 bl0src bl0 1k
 cbl0 bl0 0 {cbl}
 
 xone bl1 wl sn1 0 dram_cell
 xzero bl0 wl sn0 0 dram_cell
+.ic v(sn1)={v_high} v(sn0)={v_low}
 
 * Cs of a closed cell: 10 fC into its storage node through an ammeter
 xprobe 0 0 snp 0 dram_cell
@@ -137,7 +139,7 @@ if t1 le 0 or t0 le 0
   echo "error: a decay time could not be found"
   quit 1
 end
-let hold_written = 25.3n
+let hold_written = 0
 let retention = t1 - hold_written
 if t0 - hold_written lt retention
   let retention = t0 - hold_written

@@ -1,7 +1,8 @@
 """Retention at the calibrated code: the retention deck's decay, read by the model.
 
-The deck holds a stored high and a stored low node while their lines swing to the
-opposite rail half of every cycle. The model, calibrated at this corner, finds the
+The retention_write deck writes a 1 and a 0 and reads them, so that the latch's restore
+sets the levels they start from. The retention deck holds them while their lines swing
+to the opposite rail half of every cycle. The model, calibrated at this corner, finds the
 lowest high level and the highest low level that one cell can reach and still read
 correctly among fresh neighbours in the pattern set, with three offset sigmas held
 against it, in both modes. retention_ms is the hold after which the deck's node
@@ -16,6 +17,7 @@ from . import model_params, netlist
 
 ROOT = model_params.ROOT
 DECK = os.path.join(ROOT, "benches", "retention.sp")
+WRITE_DECK = os.path.join(ROOT, "benches", "retention_write.sp")
 PATTERN_SOURCE = os.path.join(ROOT, "benches", "model_pattern.sv")
 SAMPLES = 6
 
@@ -26,12 +28,26 @@ ALLOWANCE_MV = 36.0
 LONGEST_MS = 1000.0
 
 
-def deck_text(env):
-    """The retention deck under this corner's models, with the cells from the netlist."""
-    with open(DECK) as handle:
+def deck_text(env, path=DECK, levels=None, includes=()):
+    """A deck under this corner's models, with the cells from the netlist, and the hold
+    deck's starting levels where they are given."""
+    with open(path) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if not re.match(r"\s*\.include\s+spice/", line, re.IGNORECASE)]
-    return "\n".join([lines[0]] + model_params.header(env) + body) + "\n"
+    if levels is not None:
+        found = [index for index, line in enumerate(body) if re.match(r"\.param v_high=\S+ v_low=\S+$", line)]
+        if len(found) != 1:
+            raise model_params.ModelError("retention: the hold deck has no single line for its starting levels")
+        body[found[0]] = f".param v_high={levels[0]:.5f} v_low={levels[1]:.5f}"
+    return "\n".join([lines[0]] + model_params.header(env) + [f'.include "{name}"' for name in includes] + body) + "\n"
+
+
+def restored_levels(env):
+    """The levels that a write and a read's restore leave, high and low."""
+    figures = model_params.run_with_kit_cells(env, "retention_write", deck_text(env, WRITE_DECK, includes=["kit_cells.spice"]),
+                                              ["sky130_fd_sc_hd__buf_4"])
+    names = ["written_high_v", "written_low_v", "restored_high_v", "restored_low_v"]
+    return dict(zip(names, model_params.need(figures, names, "retention_write")))
 
 
 def decay(figures):
@@ -72,7 +88,9 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         env = model_params.environment()
-        figures = model_params.run_deck(env["SIGNOFF_DIR"], "retention", deck_text(env))
+        restored = restored_levels(env)
+        figures = model_params.run_deck(env["SIGNOFF_DIR"], "retention",
+                                        deck_text(env, levels=(restored["restored_high_v"], restored["restored_low_v"])))
         times, high, low = decay(figures)
         with open(env["SIGNOFF_NETLIST"]) as handle:
             loads = netlist.middle_pair_loads(handle.read())
@@ -100,6 +118,8 @@ def main(argv=None):
         print(f"retention bench failed: {error}", file=sys.stderr)
         return 1
 
+    for name, value in restored.items():
+        print(f"{name} = {value:.4f}")
     print(f"signal_retention_ms = {figures['signal_retention_ms']:.4g}")
     print(f"allowance_mv = {ALLOWANCE_MV:g}")
     for sample in range(SAMPLES):

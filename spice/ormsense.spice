@@ -5,11 +5,49 @@
 + VDD VPP VHALF VSS cc=0.62f ccp=3.77f cd=0.153f cw=43.5f rw=450 cwb=43.2f rwb=450
 
 * control and input registers
-xcontrol clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out pend ra3 ra2 ra1 ra0
-+ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde iso sae sae_b ole VDD VPP VSS control
+xcontrol clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out pend ra3_c ra2_c ra1_c ra0_c
++ rd7_c rd6_c rd5_c rd4_c rd3_c rd2_c rd1_c rd0_c pre wl_en_c dl_in_c wde iso sae sae_b ole VDD VPP VSS control
 
 * sense timing
-xdelay dl_in dl_out t3 t2 t1 t0 fast VDD VSS delay_line
+xdelay dl_in dl_out_d t3 t2 t1 t0 fast VDD VSS delay_line
+
+* control wires that are not drawn, estimated as metal1 at 0.2 fF and 0.9 ohm a micron
+* wl_en runs about 120 um along the 18 row drivers, whose gates the drivers carry
+rwl_en_a wl_en_c wl_en_m 54
+cwl_en_a wl_en_m VSS 12f
+rwl_en_b wl_en_m wl_en 54
+cwl_en_b wl_en VSS 12f
+* delay line start and output, about 30 um each
+rdl_in dl_in_c dl_in 27
+cdl_in dl_in VSS 6f
+rdl_out dl_out_d dl_out 27
+cdl_out dl_out VSS 6f
+* registered row to the predecoders, about 60 um
+rra0 ra0_c ra0 54
+cra0 ra0 VSS 12f
+rra1 ra1_c ra1 54
+cra1 ra1 VSS 12f
+rra2 ra2_c ra2 54
+cra2 ra2 VSS 12f
+rra3 ra3_c ra3 54
+cra3 ra3 VSS 12f
+* registered write data across the array to each pair's driver, about 60 um on average
+rrd0 rd0_c rd0 54
+crd0 rd0 VSS 12f
+rrd1 rd1_c rd1 54
+crd1 rd1 VSS 12f
+rrd2 rd2_c rd2 54
+crd2 rd2 VSS 12f
+rrd3 rd3_c rd3 54
+crd3 rd3 VSS 12f
+rrd4 rd4_c rd4 54
+crd4 rd4 VSS 12f
+rrd5 rd5_c rd5 54
+crd5 rd5 VSS 12f
+rrd6 rd6_c rd6 54
+crd6 rd6 VSS 12f
+rrd7 rd7_c rd7 54
+crd7 rd7 VSS 12f
 
 * word lines
 xwordline ra3 ra2 ra1 ra0 wl_en wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 dwd_e dwd_o VDD VPP VSS wordline_driver

@@ -90,9 +90,28 @@ def test_failing_scale_finds_the_least_failing_scale(monkeypatch, threshold, exp
 
 def test_switch_measure_holds_the_latch_both_ways():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
-    deck = model_params.latch_deck(env, 68e-15, 0.24, 0.26)
+    deck = model_params.latch_deck(env, 0.02)
     assert deck.count("\ntran ") == 2
     first, second = deck.split("alter vxp dc = -1m")
-    assert "vxp bl vh 1m" in first and "vxn blb vh -1m" in first
+    assert "vxp sl vh 1m" in first and "vxn slb vh -1m" in first
     assert "alter vxn dc = 1m" in second
     assert "let final = (final + $final_up)/2" in second
+
+
+def test_hold_deck_starts_from_the_restored_levels(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
+    deck = retention_bench.deck_text(env, levels=(1.6123, 0.0456))
+    assert ".param v_high=1.61230 v_low=0.04560" in deck
+    assert ".ic v(sn1)={v_high} v(sn0)={v_low}" in deck
+    # the write deck takes its kit buffers from the run folder
+    write = retention_bench.deck_text(env, retention_bench.WRITE_DECK, includes=["kit_cells.spice"])
+    assert '.include "kit_cells.spice"' in write
+    assert "spice/dram_cell.spice" not in write
+
+
+def test_hold_deck_without_its_level_line_fails(tmp_path):
+    deck = tmp_path / "hold.sp"
+    deck.write_text("title\n.param cbl=35f\n.end\n")
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
+    with pytest.raises(model_params.ModelError):
+        retention_bench.deck_text(env, str(deck), levels=(1.6, 0.1))
