@@ -6,7 +6,7 @@ COSIM  := $(BUILD)/cosim/read_cosim.vvp $(BUILD)/cosim/read_cosim_verify.vvp
 CONFIG := signoff/ormsense.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all deps cosim lint layout test main signoff check crossed sense-lead bitline-study retention-temperature clean
+.PHONY: all deps cosim lint layout test main signoff check crossed sense-lead bitline-study retention-temperature code0-noise clean
 
 all: cosim lint layout
 
@@ -80,6 +80,10 @@ bitline-study: all deps
 	    cp $(BUILD)/signoff/study.sim.bitline_study/spec/bitline_study/$$corner/command.log $(BUILD)/study/$$corner.log; \
 	    cat $(BUILD)/study/$$corner.txt; \
 	done
+
+# the first pass at code 0 on core3 with and without the latch's input noise, outside CI (doc/failures.md)
+code0-noise: all deps
+	signoff sim sweeps/noise.toml code0_noise --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

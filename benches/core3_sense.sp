@@ -10,19 +10,25 @@ vss vss 0 0
 vhalf_src vhalf_in 0 {vdd/2}
 rhalf vhalf_in vhalf 1k
 
-xdut bl0 blb0 bl1 blb1 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ dwle dwlo pre wde din0 din1 din2 sae sae_b vhalf vdd vss core3
+xdut bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8
++ wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwle dwlo pre wde din0 din1 din2 iso sae sae_b pend vhalf vdd vss
++ core3
 
-* output latch inputs as load, one foot device on each line
-.subckt line_load line VSS
-xfoot VSS line VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-.ends line_load
-xload_bl0 bl0 vss line_load
-xload_blb0 blb0 vss line_load
-xload_bl1 bl1 vss line_load
-xload_blb1 blb1 vss line_load
-xload_bl2 bl2 vss line_load
-xload_blb2 blb2 vss line_load
+* output latch inputs as load, one foot device on each latch node
+.subckt node_load node VSS
+xfoot VSS node VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends node_load
+xload_sl0 sl0 vss node_load
+xload_slb0 slb0 vss node_load
+xload_sl1 sl1 vss node_load
+xload_slb1 slb1 vss node_load
+xload_sl2 sl2 vss node_load
+xload_slb2 slb2 vss node_load
+
+* resolved line: the control's pull-up on sae_b and its receiver
+xpup pend sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn pend_n pend vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp pend_n pend vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * word-line driver: the macro's VPP inverter, fed from the level shifter's swing
 .subckt wl_inverter in wl VPP VSS
@@ -66,11 +72,22 @@ xddwle dwle_g dwle vpp vss wl_inverter
 rdwlo dwlo_in dwlo_g 1k
 xddwlo dwlo_g dwlo vpp vss wl_inverter
 
+* iso driver: the control's thick-oxide inverter, fed at VPP level
+xisop iso iso_g vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xison iso iso_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+riso iso_in iso_g 1k
+
 * Each cycle starts when pre falls. The word line's driver input falls at +0.8 ns and
 * sae at +1.8 ns, so sense enable comes about 1 ns after the word line starts to rise.
 * A read closes its line at +5.3 ns and lasts 10 ns. A write keeps its line open to
 * +8.3 ns and lasts 14 ns, because a stored 1 charges slowly through the access device
 * at ss and the macro's fast cycle gives a write about 8 ns.
+* In a read iso's source edge is sae's. The kit buffer on sae is slower than the iso
+* driver, so iso crosses half VPP 55 to 140 ps ahead of sae crossing half VDD. iso rises
+* 0.8 ns after sae's edge, and the reads check that every latch then holds 80% of the
+* rails, as the control's resolved detector would. In cycle 0 iso stays low 2.2 ns, because
+* the bisection drives a latch near balance and the control would wait for it. Writes
+* keep iso high.
 * Cycle 0 (from 2 ns) reads row 0 with its cells at VHALF, for the lean. Cycles 1 to 16
 * write rows 0 to 15 through the write drivers and cycles 17 to 32 (from 236 ns) read
 * them. Row r holds word r >> 1, and pair i gets bit i of it, so every neighbour state
@@ -125,6 +142,24 @@ vdwlo dwlo_in 0 pwl(0 {vpp} 26.80n {vpp} 26.90n 0 34.30n 0 34.40n {vpp} 54.80n {
 + 311.30n 0 311.40n {vpp} 326.80n {vpp} 326.90n 0 331.30n 0 331.40n {vpp} 346.80n {vpp} 346.90n 0
 + 351.30n 0 351.40n {vpp} 366.80n {vpp} 366.90n 0 371.30n 0 371.40n {vpp} 386.80n {vpp} 386.90n 0
 + 391.30n 0 391.40n {vpp})
+
+viso iso_in 0 pwl(0 0 3.80n 0 3.90n {vpp} 6.00n {vpp} 6.10n 0
++ 237.80n 0 237.90n {vpp} 238.60n {vpp} 238.70n 0
++ 247.80n 0 247.90n {vpp} 248.60n {vpp} 248.70n 0
++ 257.80n 0 257.90n {vpp} 258.60n {vpp} 258.70n 0
++ 267.80n 0 267.90n {vpp} 268.60n {vpp} 268.70n 0
++ 277.80n 0 277.90n {vpp} 278.60n {vpp} 278.70n 0
++ 287.80n 0 287.90n {vpp} 288.60n {vpp} 288.70n 0
++ 297.80n 0 297.90n {vpp} 298.60n {vpp} 298.70n 0
++ 307.80n 0 307.90n {vpp} 308.60n {vpp} 308.70n 0
++ 317.80n 0 317.90n {vpp} 318.60n {vpp} 318.70n 0
++ 327.80n 0 327.90n {vpp} 328.60n {vpp} 328.70n 0
++ 337.80n 0 337.90n {vpp} 338.60n {vpp} 338.70n 0
++ 347.80n 0 347.90n {vpp} 348.60n {vpp} 348.70n 0
++ 357.80n 0 357.90n {vpp} 358.60n {vpp} 358.70n 0
++ 367.80n 0 367.90n {vpp} 368.60n {vpp} 368.70n 0
++ 377.80n 0 377.90n {vpp} 378.60n {vpp} 378.70n 0
++ 387.80n 0 387.90n {vpp} 388.60n {vpp} 388.70n 0)
 
 * control through kit buffers
 vpre pre_src 0 pwl(0 {vdd} 2.00n {vdd} 2.10n 0 8.30n 0 8.40n {vdd} 12.00n {vdd} 12.10n 0
@@ -267,7 +302,7 @@ cinjn2 injn2 blb2 2f
 
 .control
 set num_threads=1
-save bl0 blb0 bl1 blb1 bl2 blb2 sae vdd
+save bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 sae iso vdd vpp
 
 * write, read and the first lean point
 tran 20p 396n 0 0.2n
@@ -278,23 +313,34 @@ if supply > 1e5
   quit 1
 end
 let half = supply/2
+let high = 1e6
+meas tran high find v(vpp) at=1n
+if high > 1e5
+  echo core3_sense: a measure failed
+  quit 1
+end
+let high_half = high/2
+let hold = 0.8*supply
 let diff0 = v(bl0) - v(blb0)
 let diff1 = v(bl1) - v(blb1)
 let diff2 = v(bl2) - v(blb2)
+let node0 = v(sl0) - v(slb0)
+let node1 = v(sl1) - v(slb1)
+let node2 = v(sl2) - v(slb2)
 
-* Cycle 0: the step after pre falls, and the decision with no injected step
+* Cycle 0: the latch nodes just ahead of the cut, and the decision, with no injected step
 let step0 = 1e6
 let step1 = 1e6
 let step2 = 1e6
 let dec0 = 1e6
 let dec1 = 1e6
 let dec2 = 1e6
-meas tran step0 find diff0 at=2.75n
-meas tran step1 find diff1 at=2.75n
-meas tran step2 find diff2 at=2.75n
-meas tran dec0 find diff0 at=6.5n
-meas tran dec1 find diff1 at=6.5n
-meas tran dec2 find diff2 at=6.5n
+meas tran step0 find node0 at=3.7n
+meas tran step1 find node1 at=3.7n
+meas tran step2 find node2 at=3.7n
+meas tran dec0 find node0 at=6.5n
+meas tran dec1 find node1 at=6.5n
+meas tran dec2 find node2 at=6.5n
 if step0 > 1e5 or step1 > 1e5 or step2 > 1e5 or dec0 > 1e5 or dec1 > 1e5 or dec2 > 1e5
   echo core3_sense: a measure failed
   quit 1
@@ -303,9 +349,9 @@ set rest0 = "$&step0"
 set rest1 = "$&step1"
 set rest2 = "$&step2"
 
-* reads: differential at sense enable, signed by the data, and time to half rail
-* Pair i reads bit i of word r >> 1. A latch that never reaches half rail the right
-* way round gets a sense time of 1e6 and fails its row.
+* reads: line differential at sense enable, signed by the data, and the latch nodes'
+* time to half rail. Pair i reads bit i of word r >> 1. A latch that never reaches
+* half rail the right way round gets a sense time of 1e6 and fails its row.
 let least = 1e6
 let slow0 = 0
 let slow1 = 0
@@ -327,6 +373,9 @@ repeat 16
   let sd0 = (2*bit0 - 1)*diff0
   let sd1 = (2*bit1 - 1)*diff1
   let sd2 = (2*bit2 - 1)*diff2
+  let sn0 = (2*bit0 - 1)*node0
+  let sn1 = (2*bit1 - 1)*node1
+  let sn2 = (2*bit2 - 1)*node2
   let at0 = 1e6
   let at1 = 1e6
   let at2 = 1e6
@@ -346,12 +395,29 @@ repeat 16
   if at2 < least
     let least = at2
   end
+  let tup = 1e6
+  meas tran tup when v(iso)=$&high_half rise=1 from=$&tsae to=$&stop
+  let held0 = -1e6
+  let held1 = -1e6
+  let held2 = -1e6
+  if tup < 1e5
+    meas tran held0 find sn0 at=$&tup
+    meas tran held1 find sn1 at=$&tup
+    meas tran held2 find sn2 at=$&tup
+  end
+  let held0 = abs(held0)
+  let held1 = abs(held1)
+  let held2 = abs(held2)
+  if held0 < hold or held1 < hold or held2 < hold
+    echo core3_sense: iso rose before every latch held 80% of the rails in the read of row $&row
+    quit 1
+  end
   let th0 = 1e6
   let th1 = 1e6
   let th2 = 1e6
-  meas tran th0 when sd0=$&half rise=1 from=$&tsae to=$&stop
-  meas tran th1 when sd1=$&half rise=1 from=$&tsae to=$&stop
-  meas tran th2 when sd2=$&half rise=1 from=$&tsae to=$&stop
+  meas tran th0 when sn0=$&half rise=1 from=$&tsae to=$&stop
+  meas tran th1 when sn1=$&half rise=1 from=$&tsae to=$&stop
+  meas tran th2 when sn2=$&half rise=1 from=$&tsae to=$&stop
   if th0 - tsae > slow0
     let slow0 = th0 - tsae
   end
@@ -376,8 +442,9 @@ set sense1_text = "$&sense1"
 set sense2_text = "$&sense2"
 
 * lean of each latch by bisection on its injected step, all three at once
-* The lean is the injected step at which the decision flips, so the differential that
-* pre and pre_b leave on the pair when they switch counts as part of the lean.
+* The step is injected on the lines and read on the latch nodes just ahead of the cut.
+* The lean is the node differential at which the decision flips, less the one with no
+* step, so what pre, pre_b, the word lines and the cut leave on the nodes counts in it.
 * Each tran opens a new plot, so the state is kept in variables.
 set lo0 = -8
 set hi0 = 8
@@ -396,21 +463,21 @@ repeat 11
     alterparam amp2 = $amp2_now
     reset
     tran 20p 6.6n 0 0.2n
-    let diff0 = v(bl0) - v(blb0)
-    let diff1 = v(bl1) - v(blb1)
-    let diff2 = v(bl2) - v(blb2)
+    let node0 = v(sl0) - v(slb0)
+    let node1 = v(sl1) - v(slb1)
+    let node2 = v(sl2) - v(slb2)
     let step0 = 1e6
     let step1 = 1e6
     let step2 = 1e6
     let dec0 = 1e6
     let dec1 = 1e6
     let dec2 = 1e6
-    meas tran step0 find diff0 at=2.75n
-    meas tran step1 find diff1 at=2.75n
-    meas tran step2 find diff2 at=2.75n
-    meas tran dec0 find diff0 at=6.5n
-    meas tran dec1 find diff1 at=6.5n
-    meas tran dec2 find diff2 at=6.5n
+    meas tran step0 find node0 at=3.7n
+    meas tran step1 find node1 at=3.7n
+    meas tran step2 find node2 at=3.7n
+    meas tran dec0 find node0 at=6.5n
+    meas tran dec1 find node1 at=6.5n
+    meas tran dec2 find node2 at=6.5n
     if step0 > 1e5 or step1 > 1e5 or step2 > 1e5 or dec0 > 1e5 or dec1 > 1e5 or dec2 > 1e5
       echo core3_sense: a measure failed
       quit 1
@@ -446,8 +513,8 @@ repeat 11
   set first = 0
 end
 
-* A lean beyond the injected range (about 200 mV) is printed as the step at the range's
-* end, which bounds it and fails the row.
+* A lean beyond the injected range (about 140 mV on the nodes) is printed as the step at
+* the range's end, which bounds it and fails the row.
 if $?dlo0 = 0
   echo core3_sense: lean 0 lies below the injected range
   set dlo0 = $dhi0

@@ -16,14 +16,25 @@ proc mosfet {key gen w l nf {extra {}}} {
     set fb [cellname list property $cell FIXED_BBOX]
     # Without a bottom gate contact the generator moves the channel down inside its ring.
     set pfet [string match *pfet* $gen]
-    dict set dev $key [dict create cell $cell w $w l $l nf $nf pfet $pfet \
+    set thick [string match *g5v0d10v5* $gen]
+    dict set dev $key [dict create cell $cell w $w l $l nf $nf pfet $pfet thick $thick \
         gate_gap [expr {$pfet ? 0.32 : 0.275}] shift [expr {$pfet ? -0.18 : -0.155}] \
         llx [expr {[lindex $fb 0] * 0.005}] lly [expr {[lindex $fb 1] * 0.005}] \
         urx [expr {[lindex $fb 2] * 0.005}] ury [expr {[lindex $fb 3] * 0.005}]]
 }
 
+# device sizes: w per finger, l, fingers (the access device w, l)
+set access_size   {0.42 1}
+set iso_size      {1 0.5 1}
+set latch_n_size  {2 0.5 1}
+set latch_p_size  {2 0.35 2}
+set switch_n_size {2 0.15 1}
+set switch_p_size {5 0.15 1}
+set detector_size {0.42 0.15 1}
+
 set dev [dict create]
-set access [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 0.42 l 0.5 nf 1 guard 0 botc 0]
+lassign $access_size access_w access_l
+set access [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w $access_w l $access_l nf 1 guard 0 botc 0]
 load $access
 select top cell
 set access_fb [box values]
@@ -38,10 +49,12 @@ mosfet eqn  sky130_fd_pr__nfet_01v8_lvt 1    0.15 1
 mosfet pc   sky130_fd_pr__nfet_01v8_lvt 0.6  0.15 1
 mosfet wgn  sky130_fd_pr__nfet_01v8     2    0.15 1
 mosfet wgp  sky130_fd_pr__pfet_01v8     2    0.15 1
-mosfet ln   sky130_fd_pr__nfet_01v8_lvt 2    0.5  1
-mosfet lp   sky130_fd_pr__pfet_01v8     2    0.3  2
-mosfet swn  sky130_fd_pr__nfet_01v8     2    0.15 1
-mosfet swp  sky130_fd_pr__pfet_01v8     5    0.15 1
+mosfet iso  sky130_fd_pr__nfet_g5v0d10v5 {*}$iso_size
+mosfet ln   sky130_fd_pr__nfet_01v8_lvt {*}$latch_n_size
+mosfet lp   sky130_fd_pr__pfet_01v8_lvt {*}$latch_p_size
+mosfet swn  sky130_fd_pr__nfet_01v8     {*}$switch_n_size
+mosfet swp  sky130_fd_pr__pfet_01v8     {*}$switch_p_size
+mosfet pd   sky130_fd_pr__nfet_01v8_lvt {*}$detector_size
 mosfet invn sky130_fd_pr__nfet_01v8     0.42 0.15 1
 mosfet dbn  sky130_fd_pr__nfet_01v8     0.84 0.15 1
 mosfet drn  sky130_fd_pr__nfet_01v8     2    0.15 1
@@ -97,9 +110,9 @@ proc place {cell fb x y {orient 0}} {
 }
 
 # ports in the schematic's order
-set order {bl0 blb0 bl1 blb1 bl2 blb2}
+set order {bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2}
 for {set r 0} {$r < 16} {incr r} { lappend order wl$r }
-lappend order dwle dwlo pre wde din0 din1 din2 sae sae_b VHALF VDD VSS
+lappend order dwle dwlo pre wde din0 din1 din2 iso sae sae_b pend VHALF VDD VSS
 
 proc tag {name layer x y} {
     global order
@@ -133,6 +146,7 @@ for {set r 0} {$r < 16} {incr r} {
 # Each cell's device sits between its own line and the neighbouring line, with the storage
 # node on the neighbour's side, so Cd couples each cell to the neighbouring pair as in the
 # array model. Reference cells sit inside their pair.
+set access_pad [expr {$access_l / 2.0 + 0.145}]
 set index 0
 foreach row $rows {
     lassign $row word side
@@ -161,10 +175,10 @@ foreach row $rows {
     rect metal3 29.0 [expr {$tap_y - 0.17}] 29.3 [expr {$y0 + 0.8}]
     foreach centre $centres pair {0 1 2} {
         switch $side {
-            bl      { set x [expr {$centre - 4.0}]; set line [expr {$centre - 2.0}]; set node_x [expr {$x - 0.395}]; set drain_x [expr {$x + 0.395}]; set net sn${pair}_[string range $word 2 end] }
-            blb     { set x [expr {$centre + 4.0}]; set line [expr {$centre + 2.0}]; set node_x [expr {$x + 0.395}]; set drain_x [expr {$x - 0.395}]; set net sn${pair}_[string range $word 2 end] }
-            ref_bl  { set x [expr {$centre - 1.25}]; set line [expr {$centre - 2.0}]; set node_x [expr {$x + 0.395}]; set drain_x [expr {$x - 0.395}]; set net rsn$pair }
-            ref_blb { set x [expr {$centre + 1.25}]; set line [expr {$centre + 2.0}]; set node_x [expr {$x - 0.395}]; set drain_x [expr {$x + 0.395}]; set net rsnb$pair }
+            bl      { set x [expr {$centre - 4.0}]; set line [expr {$centre - 2.0}]; set node_x [expr {$x - $access_pad}]; set drain_x [expr {$x + $access_pad}]; set net sn${pair}_[string range $word 2 end] }
+            blb     { set x [expr {$centre + 4.0}]; set line [expr {$centre + 2.0}]; set node_x [expr {$x + $access_pad}]; set drain_x [expr {$x - $access_pad}]; set net sn${pair}_[string range $word 2 end] }
+            ref_bl  { set x [expr {$centre - 1.25}]; set line [expr {$centre - 2.0}]; set node_x [expr {$x + $access_pad}]; set drain_x [expr {$x - $access_pad}]; set net rsn$pair }
+            ref_blb { set x [expr {$centre + 1.25}]; set line [expr {$centre + 2.0}]; set node_x [expr {$x - $access_pad}]; set drain_x [expr {$x + $access_pad}]; set net rsnb$pair }
         }
         place $access $access_fb $x [expr {$device_y + 0.155}]
         place $storage $storage_fb [expr {$x + 0.73}] $cap_y
@@ -173,12 +187,12 @@ foreach row $rows {
         rect metal1 $drain_x [expr {$device_y - 0.21}] $line [expr {$device_y + 0.21}]
         via1 $line $device_y
 
-        # A reference cell's strap runs on past its line to an array cell's length (1.6 um),
+        # A reference cell's strap runs on past its line to an array cell's length,
         # because the strap beside the word line sets the line's word-line coupling, and a
         # short one left bl 0.14 fF ahead and every latch leaning about -8 mV.
         if {[string match ref_* $side]} {
             set strap [expr {abs($line - $drain_x)}]
-            set reach [expr {$line + ($line > $drain_x ? 1 : -1) * (1.605 - $strap)}]
+            set reach [expr {$line + ($line > $drain_x ? 1 : -1) * (2.0 - $access_pad - $strap)}]
             rect metal1 $line [expr {$device_y - 0.21}] $reach [expr {$device_y + 0.21}]
         }
 
@@ -202,7 +216,9 @@ rect metal3 $left_edge [expr {$array_base + 0.2}] -0.7 [expr {$array_top - 0.6}]
 # The two-finger switches and drivers are drawn as two devices in one shared ring, because
 # at L 0.15 the generator puts the second finger's gate contact at the bottom.
 # Rows marked down are turned over, so their pads go up and their gates down.
-set periphery {
+# The latch pfets' inner pads keep 0.44 um from the pfet switches' in their shared channel.
+set latch_p_offset [expr {1.01 + [lindex $latch_p_size 1] + 0.29}]
+set periphery [subst {
     {up   {{xrs_bl rs -1.2 {VHALF rsn} pre} {xrs_blb rs 1.2 {rsnb VHALF} pre}}}
     {up   {{xrd_bl rd -1.2 {rsn rsn} pre_b} {xrd_blb rd 1.2 {rsnb rsnb} pre_b}}}
     {up   {{xrp_bl rp -1.2 {VHALF rsn} pre_b} {xrp_blb rp 1.2 {rsnb VHALF} pre_b}}}
@@ -210,20 +226,24 @@ set periphery {
     {up   {{xpc_bl pc -2.2 {VHALF bl} pre} {xeq_n eqn 0 {bl blb} pre} {xpc_blb pc 2.2 {blb VHALF} pre}}}
     {up   {{xwg_bl_n wgn -2.5 {din_t bl} wde} {xwg_blb_n wgn 2.5 {blb din_c} wde}}}
     {up   {{xwg_bl_p wgp -2.5 {din_t bl} wde_b} {xwg_blb_p wgp 2.5 {blb din_c} wde_b}}}
-    {up   {{xn_bl ln -1.6 {tail_n bl} blb} {xn_blb ln 1.6 {blb tail_n} bl}}}
+    {up   {{xiso_bl iso -1.6 {bl sl} iso} {xiso_blb iso 1.6 {slb blb} iso}}}
+    {up   {{xn_sl ln -1.6 {tail_n sl} cross_slb} {xn_slb ln 1.6 {slb tail_n} cross_sl}}}
     {down {{xsw_n_a swn -0.79 {VSS tail_n} sae} {xsw_n_b swn 0.79 {tail_n VSS} sae}}}
     {up   {{xsw_p_a swp -0.79 {VDD tail_p} sae_b} {xsw_p_b swp 0.79 {tail_p VDD} sae_b}}}
-    {down {{xp_bl lp -1.6 {tail_p bl tail_p} blb} {xp_blb lp 1.6 {tail_p blb tail_p} bl}}}
+    {down {{xp_sl lp -$latch_p_offset {tail_p sl tail_p} cross_slb} {xp_slb lp $latch_p_offset {tail_p slb tail_p} cross_sl}}}
+    {up   {{xpd_a1 pd -2.37 {pend pd_a} sl} {xpd_a2 pd -0.79 {pd_a VSS} cross_slb}
+           {xpd_b2 pd 0.79 {VSS pd_b} cross_sl} {xpd_b1 pd 2.37 {pd_b pend} slb}}}
     {up   {{xpre_n invn -2.2 {pre_b VSS} pre} {xwde_n invn 0 {wde_b VSS} wde} {xdb_n dbn 2.2 {din_b VSS} din}}}
     {up   {{xdt_n drn -1.2 {din_t VSS} din_b} {xdc_n drn 1.2 {din_c VSS} din_t}}}
     {up   {{xpre_p invp -2.4 {pre_b VDD} pre} {xwde_p invp 0 {wde_b VDD} wde} {xdb_p dbp 2.4 {din_b VDD} din}}}
     {up   {{xdt_p_a drp -2.37 {VDD din_t} din_b} {xdt_p_b drp -0.79 {din_t VDD} din_b}
            {xdc_p_b drp 0.79 {VDD din_c} din_t} {xdc_p_a drp 2.37 {din_c VDD} din_t}}}
-}
+}]
 
 # Channel tracks, top to bottom. Nets that leave a channel downward sit on the upper
 # tracks and nets that enter from below on the lower ones, so stubs never meet.
-# a|b shares one track between the left and right halves of a pair.
+# a|b shares one track between the left and right halves of a pair. The latch gates
+# reach the far node on the cross tracks.
 set channels {
     {stack VHALF pre}
     {rsn|rsnb VHALF VSS pre_b}
@@ -232,11 +252,13 @@ set channels {
     {bl blb VDD VHALF pre}
     {bl blb VHALF VSS wde}
     {bl|blb VSS din_t|din_c wde_b}
-    {bl|blb VDD din_t|din_c cross_blb cross_bl}
-    {bl|blb tail_n VSS}
+    {bl|blb VDD din_t|din_c iso}
+    {bl|blb sl|slb VSS cross_slb cross_sl}
+    {sl|slb tail_n VSS}
     {sae sae_b}
-    {VDD tail_p bl|blb VDD_up}
-    {cross_blb cross_bl VSS pre wde din0 din1 din2}
+    {VDD tail_p sl|slb VDD_up}
+    {cross_slb cross_sl VSS sl|slb}
+    {pend VSS pd_a|pd_b pre wde din0 din1 din2}
     {pre_b wde_b din_b VSS din_t}
     {din_t|din_c VSS pre wde din0 din1 din2}
     {pre_b wde_b VDD din_b din_t}
@@ -248,9 +270,10 @@ set channels {
 # middle of the pair and a supply track separates them from the lines in the write-gate
 # channels. Beside the lines they coupled 4.8 fF into each. Each line runs between two
 # VSS shields, which also keep pre_b's edge off bl alone.
-set slots {bl -2.0 blb 2.0 rsn -0.5 rsnb 0.5 pre_b -3.5 wde_b 3.5 din_t -0.7 din_c 0.7 din_b 0}
+set slots {bl -2.0 blb 2.0 sl -2.0 slb 2.0 rsn -0.5 rsnb 0.5 pre_b -3.5 wde_b 3.5 din_t -0.7 din_c 0.7 din_b 0}
 set shields {-2.75 -1.36 1.36 2.75}
-set globals {VSS -1.1 VDD -1.8 VHALF -2.5 pre -3.2 wde -3.9 sae -4.6 sae_b -5.3 din0 -6.0 din1 -6.7 din2 -7.4}
+set globals {VSS -1.1 VDD -1.8 VHALF -2.5 pre -3.2 wde -3.9 sae -4.6 sae_b -5.3 din0 -6.0 din1 -6.7 din2 -7.4
+    iso -8.1 pend -8.8}
 
 set track_pitch 0.7
 set y [expr {$array_base - 0.6}]
@@ -361,10 +384,6 @@ foreach row $periphery {
             patch metal1 $contact_x $ring_y 0.29 0.23
             set gate_net $gate
             if {$gate eq "din"} { set gate_net din$pair }
-            if {$gate_channel == 7 || $gate_channel == 11} {
-                if {$gate eq "blb"} { set gate_net cross_blb }
-                if {$gate eq "bl"} { set gate_net cross_bl }
-            }
             stub $gate_net $gate_channel $x $gate_y wide
         }
     }
@@ -375,20 +394,26 @@ foreach row $periphery {
     if {$pfet} {
         rect nwell [expr {$left_edge + 1.0}] [expr {$top + 0.2}] [expr {$right_edge - 2.6}] [expr {$top - $height - 0.2}]
     }
+
+    # The isolation devices' thick-oxide areas would sit 0.4 um apart in each pair, under
+    # the 0.7 um that hvi spacing needs, so one area covers the row.
+    set thick 0
+    foreach device $devices { if {[dict get $dev [lindex $device 1] thick]} { set thick 1 } }
+    if {$thick} {
+        rect hvi [expr {$left_edge + 3.0}] [expr {$top + 0.25}] [expr {$right_edge - 3.0}] [expr {$top - $height - 0.25}]
+    }
     incr row_number
 }
 
 # lines from the array into the first channel
 foreach centre $centres pair {0 1 2} {
-    foreach {net offset from} [list bl -2.0 $array_top blb 2.0 $array_top rsn -0.855 [expr {$array_base + 5.8}] rsnb 0.855 [expr {$array_base + $row_height + 5.8}]] {
+    foreach {net offset from} [list bl -2.0 $array_top blb 2.0 $array_top rsn [expr {$access_pad - 1.25}] [expr {$array_base + 5.8}] rsnb [expr {1.25 - $access_pad}] [expr {$array_base + $row_height + 5.8}]] {
         set x [expr {$centre + $offset}]
         set ty [track_y 0 stack]
         rect metal2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $ty
         via2 $x $ty
         use $net 0 $x
     }
-    tag bl$pair metal2 [expr {$centre - 2.0}] [expr {$array_top - 0.3}]
-    tag blb$pair metal2 [expr {$centre + 2.0}] [expr {$array_top - 0.3}]
 }
 foreach x {0.0 28.0} {
     set ty [track_y 0 VHALF]
@@ -407,7 +432,7 @@ foreach centre $centres pair {0 1 2} {
         foreach {channel x} [dict get $uses $net] {
             if {abs($x - $centre) <= 4.0} { dict lappend per_channel $channel $x }
         }
-        foreach {cross far} {cross_blb blb cross_bl bl} {
+        foreach {cross far} {cross_slb slb cross_sl sl} {
             if {$net ne $far} { continue }
             foreach {channel x} [dict get $uses $cross] {
                 if {abs($x - $centre) <= 4.0} { lappend ys [track_y $channel $cross] }
@@ -425,9 +450,14 @@ foreach centre $centres pair {0 1 2} {
             rect metal4 [expr {$mx - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
                 [expr {$mx + 0.17}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.19, [tcl::mathfunc::min {*}$ys] + 0.6)}]
         }
+        # The line ports sit at the latch end, and the latch nodes' at the output end.
+        if {$net in {bl blb sl slb}} {
+            tag $net$pair metal4 $mx [tcl::mathfunc::min {*}$ys]
+            dict set line_end $net [tcl::mathfunc::min {*}$ys]
+        }
     }
-    # the crossing tracks carry the latch gates to the far line
-    foreach {cross net} {cross_blb blb cross_bl bl} {
+    # the crossing tracks carry the latch gates to the far node
+    foreach {cross net} {cross_slb slb cross_sl sl} {
         set mx [expr {$centre + [dict get $slots $net]}]
         set per_channel [dict create]
         foreach {channel x} [dict get $uses $cross] {
@@ -443,25 +473,23 @@ foreach centre $centres pair {0 1 2} {
     }
 }
 
-# Line shields on metal4, tied to VSS in the second channel and below the latch. The VSS
-# track under the crossing tracks keeps pre off cross_bl, which otherwise sits next to it
-# and gave bl alone 0.4 fF more from pre.
+# Line shields on metal4, tied to VSS in the second channel and below the latch
 foreach centre $centres {
     foreach offset $shields {
         set x [expr {$centre + $offset}]
         set top_y [expr {[track_y 0 stack] + 0.19}]
-        set bottom_y [expr {[track_y 11 VSS] - 0.19}]
+        set bottom_y [expr {[track_y 12 VSS] - 0.19}]
         rect metal4 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $top_y
-        foreach channel {1 11} {
+        foreach channel {1 12} {
             via3 $x [track_y $channel VSS]
             use VSS $channel $x
         }
     }
 }
 
-# The latch tails stay in their own channels.
+# The latch tails and the detector's middle nodes stay in their own channels.
 foreach centre $centres {
-    foreach net {tail_n tail_p} {
+    foreach net {tail_n tail_p pd_a pd_b} {
         set per_channel [dict create]
         foreach {channel x} [dict get $uses $net] {
             if {abs($x - $centre) <= 4.0} { dict lappend per_channel $channel $x }
@@ -501,6 +529,15 @@ foreach {net slot} $globals {
     rect metal4 [expr {$slot - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] \
         [expr {$slot + 0.17}] [expr {max([tcl::mathfunc::max {*}$ys] + 0.19, [tcl::mathfunc::min {*}$ys] + 0.6)}]
     tag $net metal4 $slot [tcl::mathfunc::min {*}$ys]
+}
+
+# drawn line from the latch-end port to the farthest cell, for the read benches' wire resistance
+foreach net {bl blb} {
+    set far [lsearch -index 1 -all -exact $rows $net]
+    set cell_y [expr {$array_base + [lindex $far end] * $row_height + 1.5}]
+    set stack_y [track_y 0 stack]
+    puts [format "%s: metal2 %.2f um by 0.30 um in the array, metal4 %.2f um by 0.34 um to the port" \
+        $net [expr {$cell_y - $stack_y}] [expr {$stack_y - [dict get $line_end $net]}]]
 }
 
 select top cell

@@ -115,16 +115,21 @@ def transistor_count(text, top):
     return count(top.lower(), set())
 
 
-# Bit-line wire of the drawn core3, from the latch-end port to the farthest cell. core3 is
-# extracted for capacitance only, so the read benches take the line's resistance from this
-# length and the metal's sheet resistance (sky130A metal1, 0.125 ohm a square).
-LINE_LENGTH_UM = 125.0
-LINE_WIDTH_UM = 0.2
-SHEET_OHM = 0.125
+# Bit-line wire of the drawn core3, from the latch-end port to the farthest cell, as
+# layout/core3.tcl draws it: (metal, length um, width um) pieces and the vias between them.
+# core3 is extracted for capacitance only, so the read benches take each line's resistance
+# from these lengths and the kit's nominal sheet resistances. The high corner adds about
+# 16%, 9 ohm, against a sense time of a few hundred ps.
+DRAWN_LINES = {
+    "bl": [("metal2", 108.2, 0.30), ("metal4", 50.23, 0.34)],
+    "blb": [("metal2", 114.8, 0.30), ("metal4", 50.23, 0.34)],
+}
+SHEET_OHM = {"metal2": 0.125, "metal4": 0.047}
+VIAS_OHM = 2 * 3.4
 
 
-def drawn_line_ohm():
-    return SHEET_OHM * LINE_LENGTH_UM / LINE_WIDTH_UM
+def drawn_line_ohm(line):
+    return VIAS_OHM + sum(SHEET_OHM[metal] * length / width for metal, length, width in DRAWN_LINES[line])
 
 
 def _net(node):
@@ -179,10 +184,10 @@ def middle_pair_loads(text):
             raise NetlistError(f"core3 gives no capacitance between {first} and {second}")
         return value
 
-    def resistance(net):
+    def resistance(net, line):
         pieces = resistors.get(net)
         if not resistors:
-            return drawn_line_ohm()
+            return drawn_line_ohm(line)
         if not pieces:
             raise NetlistError(f"core3 gives no wire resistance on {net}")
         nodes = sorted({node for first, second, _ in pieces for node in (first, second)})
@@ -213,6 +218,6 @@ def middle_pair_loads(text):
         "cd": sum(storage) / len(storage),
         "cw_bl": to_ground("bl1", {"blb0", "blb1"}),
         "cw_blb": to_ground("blb1", {"bl1", "bl2"}),
-        "rw_bl": resistance("bl1"),
-        "rw_blb": resistance("blb1"),
+        "rw_bl": resistance("bl1", "bl"),
+        "rw_blb": resistance("blb1", "blb"),
     }

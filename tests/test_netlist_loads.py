@@ -50,5 +50,6 @@ def test_line_without_wiring_fails():
 def test_capacitance_only_takes_the_drawn_line():
     text = "\n".join(line for line in case_text().splitlines() if not line.startswith("R"))
     loads = netlist.middle_pair_loads(text)
-    assert loads["rw_bl"] == pytest.approx(netlist.SHEET_OHM * netlist.LINE_LENGTH_UM / netlist.LINE_WIDTH_UM)
-    assert loads["rw_blb"] == loads["rw_bl"]
+    # metal2 108.2 um by 0.30 at 0.125 ohm a square, metal4 50.23 by 0.34 at 0.047, two vias
+    assert loads["rw_bl"] == pytest.approx(45.08 + 6.94 + 6.8, abs=0.05)
+    assert loads["rw_blb"] == pytest.approx(47.83 + 6.94 + 6.8, abs=0.05)
