@@ -99,16 +99,14 @@ SAMPLES = 4
 
 
 def latch_deck(env, signal):
-    """Latch switch turn-on, node capacitances, and the conductances of each half along a
-    regenerating pair, on the latch's own nodes with iso low.
+    """Latch switch turn-on, and the conductances of each half along a regenerating pair, on
+    the latch's own nodes with iso low.
 
     sae and sae_b come from kit buffers loaded with eight latches' switches, as in core3 with
     the other five latches of the macro. One latch, its nodes held 2 mV apart at VHALF, gives
     the regeneration lost while the switches turn on. Two latches start from signal one way
     (sl high, the cell's line rising) and the other (slb low). At SAMPLES times spread over
-    their regeneration, held latches at the same node levels give each half's current. An
-    ac source on one node of a held latch gives the node's capacitance with its partner held
-    (to ground and to the partner) and driven alike (to ground alone).
+    their regeneration, held latches at the same node levels give each half's current.
     """
     vdd = float(env["SIGNOFF_VDD"])
     lines = ["* model parameters: latch switch turn-on, node capacitance and conductances"] + header(env) + [
@@ -147,20 +145,10 @@ def latch_deck(env, signal):
         "vhp_n hp_slb 0 {vdd/2}",
         "xhn vh vh hn_sl hn_slb iso vdd vdd pend vdd 0 sense_amp",
         "xhp vh vh hp_sl hp_slb iso 0 0 pend vdd 0 sense_amp",
-        "vcn_p cn_sl 0 dc {vdd/2} ac 1",
-        "vcn_n cn_slb 0 dc {vdd/2} ac 0",
-        "xcn vh vh cn_sl cn_slb iso vdd 0 pend vdd 0 sense_amp",
         "",
         ".control",
         "save sae_far one_sl one_slb zero_sl zero_slb vxp#branch vxn#branch vhn_p#branch vhn_n#branch"
         " vhp_p#branch vhp_n#branch",
-        "ac lin 1 10meg 10meg",
-        "let held = -1e15*imag(i(vcn_p))/(2*pi*1e7)",
-        "echo node_held_ff = $&held",
-        "alter vcn_n ac = 1",
-        "ac lin 1 10meg 10meg",
-        "let alike = -1e15*imag(i(vcn_p))/(2*pi*1e7)",
-        "echo node_alike_ff = $&alike",
         "tran 2p 4n 0 5p",
         "let g = (i(vxp) - i(vxn))/2e-3",
         f"let area_up = {SENTINEL}",
@@ -265,33 +253,40 @@ LATCH_SIGNAL_V = 0.02
 
 def latch_and_switch(env):
     figures = run_with_kit_cells(env, "latch", latch_deck(env, LATCH_SIGNAL_V), ["sky130_fd_sc_hd__buf_4"])
-    switch, final, held, alike = need(figures, ["switch_ns", "switch_final_us", "node_held_ff", "node_alike_ff"], "latch")
+    switch, final = need(figures, ["switch_ns", "switch_final_us"], "latch")
     if final <= 0.0:
         raise ModelError("latch: the latch does not regenerate after sae")
-    if alike <= 0.0 or held < alike:
-        raise ModelError(f"latch: node capacitance {held:.4g} fF held, {alike:.4g} fF driven alike")
-    result = {"SWITCH_NS": switch, "C_LATCH_FF": alike, "C_LATCH_PAIR_FF": held - alike}
+    result = {"SWITCH_NS": switch}
     result.update(latch_parameters(figures))
     return result, figures
 
 
 def line_parameters(figures, loads):
-    """Line capacitance to ground and cell capacitance in fF.
+    """Line capacitance to ground and cell capacitance in fF, and the latch node's own
+    capacitance to ground and to its partner.
 
     The held neighbours take the couplings that the model carries on its own (Cc to the
     partner line, Cd to the next pair's line), so those come off the total.
     """
-    closed, opened = need(figures, ["line_total_ff", "line_open_ff"], "line")
+    closed, opened, held, alike = need(figures, ["line_total_ff", "line_open_ff", "node_held_ff", "node_alike_ff"], "line")
     line = closed - 1e15 * (loads["cc_pair"] + loads["cc_left"])
     cell = opened - closed
     if line <= 0.0 or cell <= 0.0:
         raise ModelError(f"line: no capacitance left (line {line:.4g} fF, cell {cell:.4g} fF)")
-    return {"C_LINE_FF": line, "CS_FF": cell}
+    if alike <= 0.0 or held < alike:
+        raise ModelError(f"line: latch node capacitance {held:.4g} fF held, {alike:.4g} fF driven alike")
+    return {"C_LINE_FF": line, "CS_FF": cell, "C_LATCH_FF": alike, "C_LATCH_PAIR_FF": held - alike}
 
 
 def line_deck(env):
-    """Capacitance of the middle pair's bl on the extracted core3, lines held, iso high so the
-    latch node is on the line as it is while the cell shares its charge."""
+    """Capacitances of the middle pair on the extracted core3, with the output latch's
+    receivers on its latch nodes.
+
+    The first core3 has iso high, so the latch node is on bl as it is while the cell shares
+    its charge. The second has iso low and its latches on, nodes held at VHALF: an ac source
+    on sl gives the node's capacitance with slb held (to ground and to slb) and with slb
+    driven alike (to ground alone), as the latch sees it while it regenerates.
+    """
     rows = " ".join(f"wl{r}" for r in range(16))
     lines = ["* model parameters: line and cell capacitance on core3"] + header(env) + [
         SOLVER,
@@ -320,15 +315,36 @@ def line_deck(env):
         "rpend pend vdd 100k",
         f"xcore bl0 blb0 bl1 blb1 bl2 blb2 sl0 slb0 sl1 slb1 sl2 slb2 {rows} dwle dwlo pre wde din din din iso sae sae_b pend"
         " vhalf vdd 0 core3",
+        "xout sl1 slb1 0 q1 dout1 vdd 0 out_latch",
+        "",
+        "* latch nodes isolated and held",
+        "vcut cut 0 0",
+        "von on 0 {vdd}",
+        "voff off 0 0",
+        "vnl0 nl0 0 {vdd/2}",
+        "vnlb0 nlb0 0 {vdd/2}",
+        "vnl1 nl1 0 dc {vdd/2} ac 1",
+        "vnlb1 nlb1 0 dc {vdd/2} ac 0",
+        "vnl2 nl2 0 {vdd/2}",
+        "vnlb2 nlb2 0 {vdd/2}",
+        f"xnode vhalf vhalf vhalf vhalf vhalf vhalf nl0 nlb0 nl1 nlb1 nl2 nlb2 {' '.join('off' for _ in range(16))} off off"
+        " off off din din din cut on off pend vhalf vdd 0 core3",
+        "xnout nl1 nlb1 0 nq1 ndout1 vdd 0 out_latch",
         "",
         ".control",
+        "save vbl1#branch vnl1#branch",
         "ac lin 1 10meg 10meg",
         "let closed = -1e15*imag(i(vbl1))/(2*pi*1e7)",
         "echo line_total_ff = $&closed",
+        "let held = -1e15*imag(i(vnl1))/(2*pi*1e7)",
+        "echo node_held_ff = $&held",
+        "alter vnlb1 ac = 1",
         f"alter vwl0 dc = {env['SIGNOFF_VPP']}",
         "ac lin 1 10meg 10meg",
         "let open = -1e15*imag(i(vbl1))/(2*pi*1e7)",
         "echo line_open_ff = $&open",
+        "let alike = -1e15*imag(i(vnl1))/(2*pi*1e7)",
+        "echo node_alike_ff = $&alike",
         ".endc",
         ".end",
     ]
@@ -343,7 +359,7 @@ TIMING_LOADS = """
 cnear near VSS 4f
 rwire near far 200
 cfar far VSS 3f
-xa VHALF far s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={count}
+xa VHALF far s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={count}
 cs s VSS {25f*count}
 .ends
 .subckt model_sense_line near far VSS count=7

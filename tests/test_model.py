@@ -246,12 +246,12 @@ def canned_decks(monkeypatch, tmp_path, slow_delays=None):
     fast_delays = [0.2 + 0.25 * code for code in range(16)]
     slow_delays = slow_delays or [0.3 + 0.7 * code for code in range(16)]
     figures = {
-        "line": {"line_total_ff": 72.0, "line_open_ff": 100.0},
+        "line": {"line_total_ff": 72.0, "line_open_ff": 100.0, "node_held_ff": 24.0, "node_alike_ff": 21.0},
         "timing": {"clk_wl_en_ns": 0.13, "wl_ns": 0.32, "sae_fast0_ns": 0.5, "cut_ns": 0.04, "share_one_ns": 0.06,
                    "share_zero_ns": 0.01, "tau_one_ns": 0.24, "tau_zero_ns": 0.18, "v_one": 1.78,
                    "final_one_mv": 240.0, "final_zero_mv": 266.0},
         "latch": {"switch_ns": 0.07, "switch_final_us": 330.0, "regeneration_one_ns": 0.55,
-                  "regeneration_zero_ns": 0.58, "node_held_ff": 24.0, "node_alike_ff": 21.0},
+                  "regeneration_zero_ns": 0.58},
         "latch_noise": {"total_noise_uv": 800.0},
         "delay": {},
     }
