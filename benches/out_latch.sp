@@ -1,4 +1,4 @@
-out_latch: data in both polarities, ole to dout, and supply current with the lines at VHALF
+out_latch: data in both polarities, ole to dout, and supply current with the latch nodes at VHALF
 
 
 * supplies
@@ -14,8 +14,13 @@ xpair bl blb vhalf vhalf wl0 wl1 wl2 wl3 0 0 0 0 0 0 0 0 0 0 0 0 dwle dwlo rsn r
 * blb to the next pair's line, the extracted value in bitline_pair
 ccright blb vhalf 0.62f
 xpre bl blb rsn rsnb pre wde din vhalf vdd vss precharge
-xsa bl blb sae sae_b vdd vss sense_amp
-xout bl blb ole q dout vddl vss out_latch
+xsa bl blb sl slb iso sae sae_b pend vdd vss sense_amp
+xout sl slb ole q dout vddl vss out_latch
+
+* pend: the control's pull-up and the wire with the other seven detectors
+xpull pend sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cpend pend 0 10f
 
 * loads: the calibration logic's bridge on q, a kit inverter and 10 fF on dout
 cq q 0 5f
@@ -24,8 +29,9 @@ cpin dout 0 10f
 
 * Cycle k starts at 20k ns. Reads in cycles 0, 1, 2 and 5 (rows 0, 1, 3 and 2), a write
 * of 0 to row 0 in cycle 3 with ole low, and no access in cycle 4. The word line rises at
-* +5 ns, sae at +6.5 ns and ole at +7.5 ns. ole falls at +13.5 ns, before the word line
-* closes and sae and pre return.
+* +5 ns, iso falls at +6.35 ns, sae rises at +6.5 ns, iso rises at +7.1 ns and ole at
+* +7.5 ns. ole falls at +13.5 ns, before the word line closes and sae and pre return.
+* iso stays high through the write.
 
 * word lines at VPP through the driver's output resistance
 vwl0 wl0_src 0 pwl(0 0 5n 0 5.5n {vpp} 14n {vpp} 14.5n 0 65n 0 65.5n {vpp} 74n {vpp} 74.5n 0)
@@ -41,6 +47,14 @@ rwl2 wl2_src wl2 200
 rwl3 wl3_src wl3 200
 rdwle dwle_src dwle 200
 rdwlo dwlo_src dwlo 200
+
+* iso from a VPP-level source
+* The 200 ohm source and 30 fF stand for the control's level shifter and the other
+* isolation gates on the line.
+viso iso_src 0 pwl(0 {vpp} 6.35n {vpp} 6.45n 0 7.1n 0 7.2n {vpp} 26.35n {vpp} 26.45n 0 27.1n 0 27.2n {vpp}
++ 46.35n {vpp} 46.45n 0 47.1n 0 47.2n {vpp} 106.35n {vpp} 106.45n 0 107.1n 0 107.2n {vpp})
+riso iso_src iso 200
+ciso iso 0 30f
 
 * control signals through kit buffers
 vpre pre_src 0 pwl(0 {vdd} 4n {vdd} 4.1n 0 14.8n 0 14.9n {vdd} 24n {vdd} 24.1n 0 34.8n 0 34.9n {vdd}
@@ -74,7 +88,7 @@ cole ole 0 16f
 
 .control
 set num_threads=1
-save bl blb ole q dout vdd vddl i(vddl)
+save sl slb ole q dout vdd vddl i(vddl)
 tran 20p 120n
 
 * A failed measure keeps its preset and is caught below.
@@ -100,8 +114,8 @@ meas tran t1 trig v(ole) val=$&half rise=2 targ v(dout) val=$&half fall=1 > /dev
 meas tran t2 trig v(ole) val=$&half rise=3 targ v(dout) val=$&half rise=2 > /dev/null
 meas tran t5 trig v(ole) val=$&half rise=4 targ v(dout) val=$&half fall=2 > /dev/null
 
-* supply current of the latch: lines at VHALF with ole low, holding 1 and then 0, and
-* lines at the rails during the write with ole low
+* supply current of the latch: latch nodes at VHALF with ole low, holding 1 and then 0,
+* and at the rails during the write with ole low
 * The latch holds a 1 in the first window and a 0 in the second, after the read of
 * row 1, and each state leaks through different devices.
 meas tran i_vhalf avg i(vddl) from=85n to=100n > /dev/null

@@ -1,17 +1,17 @@
 * ormsense output latch and pin buffer
 
-.subckt out_latch bl blb ole q dout VDD VSS
+.subckt out_latch sl slb ole q dout VDD VSS
 
 * gated receivers
-* Each line drives the gate of one foot device, the same size on bl and blb, so the sense
-* latch sees equal loads. With ole low the series ole device is off, so a line at VHALF
-* finds no path. The line device sits at the foot, not at the latch node, so its drain
-* stays at ground between reads and its gate load does not depend on the data held.
-xrt_line mid_t bl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+* Each latch node drives the gate of one foot device, the same size on sl and slb, so the
+* sense latch sees equal loads. With ole low the series ole device is off, so a node at
+* VHALF finds no path. The node's device sits at the foot, not at the latch node, so its
+* drain stays at ground between reads and its gate load does not depend on the data held.
+xrt_line mid_t sl VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrt_gate qb ole mid_t VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrc_line mid_c blb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xrc_line mid_c slb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrc_gate qt ole mid_c VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
