@@ -366,3 +366,68 @@ the current after a read of 1. With q at 0 the latch draws about three times
 more (62 nA at ff_1v62_85C, 2.3 nA at ff_1v98_0C, by operating point). The bench
 now also takes the current in a window after a read of 0, and prints the larger;
 run with the former latch it gives 62.2 nA holding 0 at ff_1v62_85C.
+
+## Isolated latch
+
+These were met while the latch was moved behind isolation devices.
+
+**Writes lost through the isolation devices.** With W 0.42 isolation devices the
+write driver could not flip a resolved latch at tt, ss, ff and fs, because the
+low-threshold pfets held the high node against about 130 uA through the 5 V
+device. W 0.8 still failed at fs_1v98_0C (fast pfet, slow nfet). W 1 flips at
+every corner, and a latch set against a full opposite share still holds at
+reconnect, because then the lines sit within one share of VHALF, not at the rails.
+
+**Reconnect judged against ideal lines.** Holding the lines at VHALF minus a
+share with ideal sources flipped the W 1 latch at ss and sf. A real line is a
+capacitance that the latch charges through the same devices, and against it the
+latch held with at least 1.06 V of differential. The column bench now uses the
+real bitline_pair.
+
+**Resolved detector released early and loaded the nodes unequally.** One series
+stack gave sl and slb different loads, its standard nfets released pend with the
+low node at 53 to 67% of VDD, and with an L 0.15 pull-up pend rose at fs with the
+low node at 42%. Two stacks with their gate order swapped, low-threshold devices
+and an L 0.3 pull-up release at 14.4% at worst.
+
+**sae_b behind sae.** A kit buf_4 on the W 10 pfet switch trailed sae by about
+80 ps at ss, so the latch ran on its nfets alone and both nodes sagged. The
+benches drive sae_b with a buf_8.
+
+**Regeneration time constant spread with mismatch.** Taken from 20 mV of absolute
+differential, tau ranged from 38 to 80 ps over the tt samples, because a
+mismatched latch balances with its nodes apart. Growth measured from the
+differential the latch holds 0.3 ns after sae brings it to 43.9 to 44.7 ps.
+
+**One point from a two-point ac sweep.** `ac lin 2 1e9 2e9` returned a single
+point and indexing the second failed. The noise bench uses `ac lin 1 1e9 1e9`.
+
+**Model fast by 32%.** The model first took the latch node's capacitance from the
+schematic latch alone (11.5 fF), and regenerated 30% faster than the transistors
+on core3 at tt. The drawn sl wiring adds about 15 fF and the output latch's
+receiver a little more. The node is now measured on the extracted core3 with the
+receivers on it (25.6 fF plus 9.1 fF to its partner), and the model is within
+11% at tt.
+
+## Drawn core3 with isolated latches
+
+**Latch pfet pads against the switch pads.** The low-threshold pfet's L 0.35
+widened its finger pitch, and at the old 1.6 um offset its inner pad landed
+0.39 um from the pfet switch's pad in their shared channel, which broke metal2
+and via2 spacing. The offset is now derived from L, and DRC is clean.
+
+**iso cut timing in core3_sense.** With iso's source edge 50 ps ahead of sae's,
+iso fell 138 ps before sae at tt. With it 50 ps after, iso led by only 11 ps at
+ff_1v98_0C, where the isolation device still conducts. The same source edge for
+both puts the lead at 55 to 140 ps at every corner.
+
+**Balanced latch not resolved at reconnect.** In the lean cycle at ss_1v62_0C
+the nearly balanced latch held only 77% of the rails when iso rose 0.8 ns after
+sae. The lean cycle keeps iso low for 2.2 ns, as the control waits for pend, and
+the reads stop with an error if a latch holds less than 80% at reconnect.
+
+**Systematic lean from pre_b.** The drawn latch leans -2 to -4 mV against
++0.17 mV on the schematic. bl takes 0.27 fF from pre_b against 0.18 fF on blb,
+and sl 0.05 against 0.01 fF, so pre_b's rising edge leaves about 3.5 mV on one
+side. This is the asymmetric route that the shields only patch; it is left for
+the compact redraw.
