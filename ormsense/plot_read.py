@@ -42,13 +42,16 @@ def plot(run_folder, output):
     axes[1].plot(ns[close], get("clk")[close], label="clk")
     axes[1].plot(ns[close], get("xmac.wl15")[close], label="wl15")
     axes[1].plot(ns[close], get("xmac.wl0")[close], label="wl0")
+    axes[1].plot(ns[close], get("xmac.iso_p0")[close], label="iso")
     axes[1].plot(ns[close], get("xmac.sae_p0")[close], label="sae")
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper right", fontsize=8)
 
-    for bit in (0, 1):
+    for bit in (0,):
         axes[2].plot(ns[close], get(f"xmac.bl{bit}")[close], label=f"bl{bit}")
         axes[2].plot(ns[close], get(f"xmac.blb{bit}")[close], "--", label=f"blb{bit}")
+        axes[2].plot(ns[close], get(f"xmac.sl{bit}")[close], label=f"sl{bit}")
+        axes[2].plot(ns[close], get(f"xmac.slb{bit}")[close], "--", label=f"slb{bit}")
     axes[2].plot(ns[close], get("dout0")[close], label="dout0")
     axes[2].set_xlabel("time (ns)")
     axes[2].set_ylabel("V")
