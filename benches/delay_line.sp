@@ -29,7 +29,9 @@ vt0 t0src 0 pwl(0 0 2n 0 12n {b0*vdd})
 rt0 t0src t0 1k
 
 * dl_in from a kit buffer, two accesses
-vpulse pulse 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0)
+* The second stays high long enough for the ramp of slow code 15 to reach ground at
+* ss_1v62_0C, about 32 ns, so the current taken at its end is static.
+vpulse pulse 0 pwl(0 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 115n {vdd} 115.1n 0)
 rpulse pulse pulse_r 100
 xdrive pulse_r 0 0 vdda vdda in sky130_fd_sc_hd__buf_2
 
@@ -63,7 +65,7 @@ foreach mode 1 0
     alterparam b1 = $&bit1
     alterparam b0 = $&bit0
     reset
-    tran 5p 90n 0 20p
+    tran 5p 116n 0 20p
 
     * sentinels, since a failed measure keeps its old value
     let vsup = -1
@@ -74,7 +76,7 @@ foreach mode 1 0
     let vmid = vsup/2
     meas tran tdelay trig v(in) val=$&vmid td=59n rise=1 targ v(out) val=$&vmid td=59n rise=1 > /dev/null
     meas tran ilow avg i(vdut) from=25n to=29n > /dev/null
-    meas tran ihigh avg i(vdut) from=77n to=79.5n > /dev/null
+    meas tran ihigh avg i(vdut) from=112n to=114.5n > /dev/null
     if vsup lt 0 or tdelay lt 0 or ilow gt 0 or ihigh gt 0
       echo "error: a measure failed at range $mode code $code"
       let failed = failed + 1
@@ -141,6 +143,14 @@ while k lt 15
   if ss le 0
     let nonmonotonic = nonmonotonic + 1
   end
+  let k = k + 1
+end
+
+* every code, for the cut of the fast range at ss_1v62_0C
+let k = 0
+while k lt 16
+  let dk = delay[k]*1e9
+  echo d{$&k}_fast_ns = $&dk
   let k = k + 1
 end
 

@@ -1,4 +1,4 @@
-ormsense drift: sense point against the delay at the calibrated code, calibrated at one end of temperature and supply and read at the other
+ormsense drift: calibration by the macro's rule at one end of temperature and supply, reads at the other
 
 * supplies
 vdd VDD 0 {vdd}
@@ -7,18 +7,18 @@ vss VSS 0 0
 vhsrc hsrc 0 {vdd/2}
 rhalf hsrc VHALF 1k
 
-* the other seven cells on a switching word line
+* the other cells on a switching word line
 .subckt wordline_load near VHALF VSS
 cnear near VSS 4f
 rwire near far 200
 cfar far VSS 3f
-xa0 VHALF far s0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa1 VHALF far s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa2 VHALF far s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa3 VHALF far s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa4 VHALF far s4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa5 VHALF far s5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xa6 VHALF far s6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa0 VHALF far s0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa1 VHALF far s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa2 VHALF far s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa3 VHALF far s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa4 VHALF far s4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa5 VHALF far s5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa6 VHALF far s6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 cs0 s0 VSS 25f
 cs1 s1 VSS 25f
 cs2 s2 VSS 25f
@@ -53,19 +53,72 @@ xs5 VDD far VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 xs6 VDD far VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 .ends
 
+* iso line: wire and the isolation gates of the other seven sense amplifiers
+.subckt iso_line near far VHALF VSS
+rwire near far 175
+cwire far VSS 8f
+xi0 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi1 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi2 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi3 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi4 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi5 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xi6 VHALF far VHALF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+.ends
+
+* pend: wire and the resolved detectors of the other seven latches
+* They read pair 0's latch nodes, so pend rises when pair 0 resolves.
+.subckt pend_line pend sl slb VSS
+cwire pend VSS 8f
+xd0a1 pend sl d0a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd0a2 d0a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd0b1 pend slb d0b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd0b2 d0b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1a1 pend sl d1a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1a2 d1a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1b1 pend slb d1b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd1b2 d1b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2a1 pend sl d2a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2a2 d2a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2b1 pend slb d2b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2b2 d2b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3a1 pend sl d3a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3a2 d3a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3b1 pend slb d3b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3b2 d3b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4a1 pend sl d4a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4a2 d4a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4b1 pend slb d4b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4b2 d4b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5a1 pend sl d5a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5a2 d5a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5b1 pend slb d5b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd5b2 d5b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd6a1 pend sl d6a VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd6a2 d6a slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd6b1 pend slb d6b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd6b2 d6b sl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends
+
 * stimulus
-* Five cycles at 50 MHz, rising edges at 5 + 20k ns, fast range. Cycles 0 and 1 write
-* rows 5 and 10, which leaves 0 V in the row 5 cell of pair 0 and a high level in the
-* row 10 cell. Cycles 2 and 3 read them at code 15, so the signal develops undisturbed
-* and sae gives the delay of code 15. Cycle 4 fires at code 1.
-vsclk sclk 0 pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
-vsen sen 0 pwl(0 {vdd})
+* Cycles 0 and 1 (rising edges at 5 and 25 ns) write rows 5 and 10, which leaves 0 V in
+* the row 5 cell of pair 0 and a high level in the row 10 cell. Cycles 2 and 3 read them
+* at fast code 8, so the pair's signal develops undisturbed past every code that the
+* search can keep here. Eight short cycles from 85 ns, 12 ns apart, then read row 10 at
+* fast codes 0 to 7 and give each code's cut.
+vsclk sclk 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0 45n 0
++ 45.1n {vdd} 55n {vdd} 55.1n 0 65n 0 65.1n {vdd} 75n {vdd} 75.1n 0 85n 0
++ 85.1n {vdd} 91n {vdd} 91.1n 0 97n 0 97.1n {vdd} 103n {vdd} 103.1n 0 109n 0
++ 109.1n {vdd} 115n {vdd} 115.1n 0 121n 0 121.1n {vdd} 127n {vdd} 127.1n 0 133n 0
++ 133.1n {vdd} 139n {vdd} 139.1n 0 145n 0 145.1n {vdd} 151n {vdd} 151.1n 0 157n 0
++ 157.1n {vdd} 163n {vdd} 163.1n 0 169n 0 169.1n {vdd} 175n {vdd} 175.1n 0)
+vsen sen 0 {vdd}
 vswe swe 0 pwl(0 {vdd} 25.3n {vdd} 25.4n 0)
 vsa3 sa3 0 pwl(0 0 5.3n 0 5.4n {vdd} 25.3n {vdd} 25.4n 0 45.3n 0 45.4n {vdd})
 vsa2 sa2 0 pwl(0 {vdd} 5.3n {vdd} 5.4n 0 25.3n 0 25.4n {vdd} 45.3n {vdd} 45.4n 0)
 vsa1 sa1 0 pwl(0 0 5.3n 0 5.4n {vdd} 25.3n {vdd} 25.4n 0 45.3n 0 45.4n {vdd})
 vsa0 sa0 0 pwl(0 {vdd} 5.3n {vdd} 5.4n 0 25.3n 0 25.4n {vdd} 45.3n {vdd} 45.4n 0)
-vsd0 sd0 0 pwl(0 {vdd})
+vsd0 sd0 0 {vdd}
 rsclk sclk iclk 100
 rsen sen ien 100
 rswe swe iwe 100
@@ -92,21 +145,22 @@ rd3 d3 VSS 1k
 rd2 d2 VSS 1k
 rd1 d1 VSS 1k
 
-* trim code: 15, then 1 for cycle 4; fast range
-vt3 t3src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+* trim code: 8 for the first four cycles, then 0 to 7, each set in the low phase before
+* its access; fast range
+vt3 t3src 0 pwl(0 {vdd} 82n {vdd} 82.1n 0)
 rt3 t3src t3 1k
-vt2 t2src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+vt2 t2src 0 pwl(0 0 130n 0 130.1n {vdd})
 rt2 t2src t2 1k
-vt1 t1src 0 pwl(0 {vdd} 80n {vdd} 80.1n 0)
+vt1 t1src 0 pwl(0 0 106n 0 106.1n {vdd} 130n {vdd} 130.1n 0 154n 0 154.1n {vdd})
 rt1 t1src t1 1k
-vt0 t0src 0 {vdd}
+vt0 t0src 0 pwl(0 0 94n 0 94.1n {vdd} 106n {vdd} 106.1n 0 118n 0 118.1n {vdd} 130n {vdd} 130.1n 0 142n 0 142.1n {vdd} 154n {vdd} 154.1n 0 166n 0 166.1n {vdd})
 rt0 t0src t0 1k
 vfast fastsrc 0 {vdd}
 rfast fastsrc fast 1k
 
 * control and delay line under test
-xdut clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out ra3 ra2 ra1 ra0
-+ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde sae sae_b ole VDD VSS control
+xdut clk en we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dl_out pend ra3 ra2 ra1 ra0
++ rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 pre wl_en dl_in wde iso sae sae_b ole VDD VPP VSS control
 xdelay dl_in dl_out t3 t2 t1 t0 fast VDD VSS delay_line
 
 * word-line driver and word lines
@@ -145,143 +199,186 @@ cl13 wl13 VSS 14f
 cl14 wl14 VSS 14f
 cl15 wl15 VSS 14f
 
-* pair 0: cells, reference cells, precharge and sense amplifier
+* pair 0: cells, reference cells, precharge, sense amplifier and output latch
 xpair bl blb VHALF VHALF wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + dwle dwlo rsn rsnb VSS bitline_pair
 * blb to the next pair's line, the extracted value in bitline_pair
 ccright blb VHALF 0.62f
 xpre bl blb rsn rsnb pre wde rd0 VHALF VDD VSS precharge
-xsa bl blb sae_far sae_b_far VDD VSS sense_amp
-* output latch inputs
-xrl bl VSS VSS VDD VDD bl_out sky130_fd_sc_hd__inv_1
-xrr blb VSS VSS VDD VDD blb_out sky130_fd_sc_hd__inv_1
+xsa bl blb sl slb iso_far sae_far sae_b_far pend VDD VSS sense_amp
+xout sl slb ole q0 dout0 VDD VSS out_latch
+cq0 q0 VSS 5f
+xpin dout0 VSS VSS VDD VDD pin0 sky130_fd_sc_hd__inv_1
+cpin dout0 VSS 10f
 
-* the other seven pairs' sense enables, precharge and write enable
+* threshold fixtures
+* An access device with a stored 0 (source at 0 V), one with a stored 1 (source at
+* VHALF) and an isolation device between two VHALF-level nodes, their gates on one
+* ramp that lasts the whole run, so the gate's displacement current stays near 1 nA.
+* The gate voltage at which each passes 0.1 uA times W/L is its threshold, and the
+* word line and iso are compared with it.
+vramp ramp_source 0 pwl(0 0 185n 3)
+rramp ramp_source ramp 1k
+vzero zero_drain 0 {vdd/2}
+vzero_meter zero_source 0 0
+xzero zero_drain ramp zero_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+vone one_drain 0 {vdd}
+vone_meter one_source 0 {vdd/2}
+xone one_drain ramp one_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+viso iso_drain 0 {vdd/2 + 0.05}
+viso_meter iso_source 0 {vdd/2}
+xisolation iso_drain ramp iso_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* the other seven pairs' sense enables, iso, pend, precharge and write enable
 xsae sae sae_far VSS sense_line
 xsaeb sae_b sae_b_far VDD sense_line_b
+xiso iso iso_far VHALF VSS iso_line
+xpend pend sl slb VSS pend_line
 cpre pre VSS 35f
 cwde wde VSS 35f
 cole ole VSS 30f
 
 .control
 set num_threads=1
-save v(VDD) v(wl_en) v(sae_far) v(bl) v(blb)
+save v(VDD) v(wl_en) v(iso_far) v(bl) v(blb) v(ramp) i(viso_meter)
 
-* Each end: sense points of the stored 0 and the stored 1 (20 mV and 100 mV), and the
-* delays of codes 1 and 15, all from the rise of wl_en. A failed measure keeps its
-* old value, so each is preset to a value that the checks reject.
-let sense = vector(8)
-let delay = vector(4)
-let failed = 0
-let index = 0
-foreach end cold hot
-  if index = 0
+* The two ends: cold is 0 C, 1.62 V and VPP 3.3 V, hot is 85 C, 1.98 V and VPP 3.6 V.
+* At each end the pair's differential (signed by the data) is taken at the cut of every
+* code from 0 to 7, for a stored 0 (cycle 2) and a stored 1 (cycle 3). Each tran opens a
+* new plot, so the results are kept in the const plot.
+setplot const
+let cut = vector(16)
+let zero = vector(16)
+let one = vector(16)
+foreach side 0 1
+  if $side = 0
+    set end = cold
     alterparam vdd = 1.62
     alterparam vpp = 3.3
   else
+    set end = hot
     alterparam vdd = 1.98
     alterparam vpp = 3.6
   end
   reset
-  * reset restores the deck's temperature, so the end's own is set after it
-  if index = 0
+  * reset restores the deck's temperature, so each end sets its own after it
+  if $side = 0
     option temp = 0
   else
     option temp = 85
   end
-  tran 10p 105n 0 50p
+  tran 10p 182n 0 50p
   let half = v(VDD)[0]/2
   let diff = v(bl) - v(blb)
-  foreach name wl_en_rise2 sae_rise2 wl_en_rise3 sae_rise3 wl_en_rise4 sae_rise4 t20_2 t100_2 t20_3 t100_3
-    let $name = -1
-  end
-  meas tran wl_en_rise2 when v(wl_en)=$&half rise=1 td=44n
-  meas tran sae_rise2 when v(sae_far)=$&half rise=1 td=44n
-  meas tran wl_en_rise3 when v(wl_en)=$&half rise=1 td=64n
-  meas tran sae_rise3 when v(sae_far)=$&half rise=1 td=64n
-  meas tran wl_en_rise4 when v(wl_en)=$&half rise=1 td=84n
-  meas tran sae_rise4 when v(sae_far)=$&half rise=1 td=84n
-  meas tran t20_2 when diff=0.02 rise=1 td=44n
-  meas tran t100_2 when diff=0.1 rise=1 td=44n
-  meas tran t20_3 when diff=0.02 rise=1 td=64n
-  meas tran t100_3 when diff=0.1 rise=1 td=64n
-  if wl_en_rise2 < 0 or sae_rise2 < 0 or wl_en_rise3 < 0 or sae_rise3 < 0 or wl_en_rise4 < 0 or sae_rise4 < 0 or t20_2 < 0 or t100_2 < 0 or t20_3 < 0 or t100_3 < 0
+  let iisolation = i(viso_meter)
+  let iso_vt = -1
+  meas tran iso_vt find v(ramp) when iisolation=200n rise=1 > /dev/null
+  let rise0 = -1
+  let rise1 = -1
+  meas tran rise0 when v(wl_en)=$&half rise=1 td=44n > /dev/null
+  meas tran rise1 when v(wl_en)=$&half rise=1 td=64n > /dev/null
+  if iso_vt < 0 or rise0 < 0 or rise1 < 0
     echo "drift: a measure failed at the $end end"
-    let failed = failed + 1
+    quit 1
   end
-  let sense[4*index] = t20_2 - wl_en_rise2
-  let sense[4*index + 1] = t100_2 - wl_en_rise2
-  let sense[4*index + 2] = t20_3 - wl_en_rise3
-  let sense[4*index + 3] = t100_3 - wl_en_rise3
-  let delay[2*index] = sae_rise4 - wl_en_rise4
-  let delay[2*index + 1] = sae_rise3 - wl_en_rise3
-  let index = index + 1
-end
-if failed > 0
-  quit 1
-end
-
-* linear trim model from codes 1 and 15 at each end
-let step = vector(2)
-let step[0] = (delay[1] - delay[0])/14
-let step[1] = (delay[3] - delay[2])/14
-if step[0] <= 0 or step[1] <= 0
-  echo "drift: the trim does not step"
-  quit 1
-end
-
-* Calibrate at one end: the first code whose sae comes after the latest 100 mV point,
-* plus one guard step. Then compare the move of each sense point with the move of that
-* code's delay, in steps at the other end. Positive means sae came earlier against the
-* signal and ate into the guard.
-let drift = vector(8)
-let codes = vector(2)
-let cal = 0
-while cal < 2
-  let other = 1 - cal
-  let latest = sense[4*cal + 1]
-  if sense[4*cal + 3] > latest
-    let latest = sense[4*cal + 3]
+  foreach code 0 1 2 3 4 5 6 7
+    let start = (84 + 12*$code)*1e-9
+    let m_rise = -1
+    let m_cut = -1
+    meas tran m_rise when v(wl_en)=$&half rise=1 td=$&start > /dev/null
+    meas tran m_cut when v(iso_far)=$&iso_vt fall=1 td=$&start > /dev/null
+    if m_rise < 0 or m_cut < 0 or m_cut < m_rise
+      echo "drift: no cut at code $code at the $end end"
+      quit 1
+    end
+    let at0 = rise0 + m_cut - m_rise
+    let at1 = rise1 + m_cut - m_rise
+    let m_zero = -10
+    let m_one = -10
+    meas tran m_zero find diff at=$&at0 > /dev/null
+    meas tran m_one find diff at=$&at1 > /dev/null
+    if m_zero < -5 or m_one < -5
+      echo "drift: no differential at code $code at the $end end"
+      quit 1
+    end
+    let index = 8*$side + $code
+    let cut_ns = (m_cut - m_rise)*1e9
+    let const.cut[index] = cut_ns
+    let const.zero[index] = m_zero
+    let const.one[index] = m_one
   end
-  let first = ceil((latest - delay[2*cal])/step[cal]) + 1
-  if first < 0
-    let first = 0
-  end
-  let code = first + 1
-  if code > 15
-    let code = 15
-  end
-  let codes[cal] = code
-  let moved = (delay[2*other] + (code - 1)*step[other]) - (delay[2*cal] + (code - 1)*step[cal])
-  let j = 0
-  while j < 4
-    let drift[4*cal + j] = ((sense[4*other + j] - sense[4*cal + j]) - moved)/step[other]
-    let j = j + 1
-  end
-  let cal = cal + 1
 end
 
-let drift_to_cold_steps = vecmax(drift[4,7])
-let drift_to_hot_steps = vecmax(drift[0,3])
-let drift_steps = vecmax(abs(drift))
-let code_cal_hot = codes[1]
-let code_cal_cold = codes[0]
-let step_cold_ns = step[0]*1e9
-let step_hot_ns = step[1]*1e9
-let sense_cold_ns = vecmax(sense[0,3])*1e9
-let sense_hot_ns = vecmax(sense[4,7])*1e9
-let d1_cold_ns = delay[0]*1e9
-let d1_hot_ns = delay[2]*1e9
-echo "drift_steps = $&drift_steps"
-echo "drift_to_cold_steps = $&drift_to_cold_steps"
-echo "drift_to_hot_steps = $&drift_to_hot_steps"
+* Calibrate as the logic does: the first code whose least differential over the stored
+* values beats the 2 mV noise floor, plus one guard step. Then read at the other end at
+* that code, with a 36 mV offset (three sigmas of the 12 mV limit) against the data.
+let floor = 0.002
+let offset = 0.036
+let cut = const.cut
+let zero = const.zero
+let one = const.one
+let least = zero
+let k = 0
+while k < 16
+  if one[k] < least[k]
+    let least[k] = one[k]
+  end
+  let k = k + 1
+end
+
+let code = vector(2)
+let own = vector(2)
+let after = vector(2)
+let wrong = 0
+let side = 0
+while side < 2
+  let other = 1 - side
+  let first = -1
+  let c = 7
+  while c >= 0
+    if least[8*side + c] >= floor
+      let first = c
+    end
+    let c = c - 1
+  end
+  let cal = first + 1
+  if first < 0 or cal > 7
+    echo "drift: no first pass within codes 0 to 6"
+    quit 1
+  end
+  let code[side] = cal
+  let own[side] = least[8*side + cal]
+  let after[side] = least[8*other + cal]
+  if zero[8*other + cal] < offset
+    let wrong = wrong + 1
+  end
+  if one[8*other + cal] < offset
+    let wrong = wrong + 1
+  end
+  let side = side + 1
+end
+
+let drift_wrong_reads = wrong
+let code_cal_cold = code[0]
+let code_cal_hot = code[1]
+let diff_cal_cold_mv = own[0]*1e3
+let diff_cal_hot_mv = own[1]*1e3
+let diff_cold_to_hot_mv = after[0]*1e3
+let diff_hot_to_cold_mv = after[1]*1e3
+let cut0_cold_ns = cut[0]
+let cut0_hot_ns = cut[8]
+let step_cold_ns = (cut[7] - cut[1])/6
+let step_hot_ns = (cut[15] - cut[9])/6
+echo "drift_wrong_reads = $&drift_wrong_reads"
 echo "code_cal_cold = $&code_cal_cold"
 echo "code_cal_hot = $&code_cal_hot"
+echo "diff_cal_cold_mv = $&diff_cal_cold_mv"
+echo "diff_cal_hot_mv = $&diff_cal_hot_mv"
+echo "diff_cold_to_hot_mv = $&diff_cold_to_hot_mv"
+echo "diff_hot_to_cold_mv = $&diff_hot_to_cold_mv"
+echo "cut0_cold_ns = $&cut0_cold_ns"
+echo "cut0_hot_ns = $&cut0_hot_ns"
 echo "step_cold_ns = $&step_cold_ns"
 echo "step_hot_ns = $&step_hot_ns"
-echo "sense_cold_ns = $&sense_cold_ns"
-echo "sense_hot_ns = $&sense_hot_ns"
-echo "d1_cold_ns = $&d1_cold_ns"
-echo "d1_hot_ns = $&d1_hot_ns"
 .endc
 .end
