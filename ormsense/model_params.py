@@ -96,9 +96,11 @@ SOLVER = ".option klu"
 
 
 SAMPLES = 4
+# the kit buffers' input edge for sae in the latch deck, ns
+SAE_EDGE_NS = 1.1
 
 
-def latch_deck(env, signal):
+def latch_deck(env, signal_one, signal_zero, cut_ns=0.15):
     """Latch switch turn-on, and the conductances of each half along a regenerating pair, on
     the latch's own nodes with iso low.
 
@@ -124,19 +126,25 @@ def latch_deck(env, signal):
         "* sample.",
         "vxp sl vh 1m",
         "vxn slb vh -1m",
-        f"vsrc sae_src 0 pwl(0 0 1n 0 1.1n {vdd})",
-        f"vsrcb saeb_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+        f"vsrc sae_src 0 pwl(0 0 {SAE_EDGE_NS - 0.1}n 0 {SAE_EDGE_NS}n {vdd})",
+        f"vsrcb saeb_src 0 pwl(0 {vdd} {SAE_EDGE_NS - 0.1}n {vdd} {SAE_EDGE_NS}n 0)",
         "xbsae sae_src 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4",
         "xbsaeb saeb_src 0 0 vdd vdd sae_b sky130_fd_sc_hd__buf_4",
         "xsae sae sae_far 0 model_sense_line count=5",
         "xsaeb sae_b sae_b_far vdd model_sense_line_b count=5",
         "xsa vh vh sl slb iso sae_far sae_b_far pend vdd 0 sense_amp",
         "",
-        "* regenerating pairs on their own nodes",
-        "xone vh vh one_sl one_slb iso sae_far sae_b_far pend vdd 0 sense_amp",
-        "xzero vh vh zero_sl zero_slb iso sae_far sae_b_far pend vdd 0 sense_amp",
-        f".ic v(one_sl)={vdd / 2 + signal:.5f} v(one_slb)={vdd / 2:.5f}",
-        f".ic v(zero_sl)={vdd / 2:.5f} v(zero_slb)={vdd / 2 - signal:.5f}",
+        "* regenerating pairs, cut from their lines cut_ns before sae as in a read, so that",
+        "* they start from the common mode that the isolation devices' charge leaves",
+        f"vone_bl one_bl 0 {vdd / 2 + signal_one:.5f}",
+        f"vone_blb one_blb 0 {vdd / 2:.5f}",
+        f"vzero_bl zero_bl 0 {vdd / 2:.5f}",
+        f"vzero_blb zero_blb 0 {vdd / 2 - signal_zero:.5f}",
+        f"vcut cut_src 0 pwl(0 {{vpp}} {SAE_EDGE_NS - cut_ns:.4f}n {{vpp}} {SAE_EDGE_NS - cut_ns + 0.1:.4f}n 0)",
+        "rcut cut_src cut 500",
+        "ccut cut 0 20f",
+        "xone one_bl one_blb one_sl one_slb cut sae_far sae_b_far pend vdd 0 sense_amp",
+        "xzero zero_bl zero_blb zero_sl zero_slb cut sae_far sae_b_far pend vdd 0 sense_amp",
         "",
         "* held latches, nfet half and pfet half, and the one for the node capacitance",
         "vhn_p hn_sl 0 {vdd/2}",
@@ -246,13 +254,12 @@ def latch_parameters(figures):
     return result
 
 
-# The cut differential the regenerating pairs start from: a few noise sigmas above the
-# floor, where the search decides.
-LATCH_SIGNAL_V = 0.02
-
-
-def latch_and_switch(env):
-    figures = run_with_kit_cells(env, "latch", latch_deck(env, LATCH_SIGNAL_V), ["sky130_fd_sc_hd__buf_4"])
+def latch_and_switch(env, signal_one, signal_zero, cut_ns):
+    """The latch's turn-on and conductances, the pairs started from the column's full shares,
+    which a read at the calibrated code holds most of at the cut. The search's decision
+    does not take them, only the sense time does."""
+    deck = latch_deck(env, signal_one, signal_zero, cut_ns)
+    figures = run_with_kit_cells(env, "latch", deck, ["sky130_fd_sc_hd__buf_4"])
     switch, final = need(figures, ["switch_ns", "switch_final_us"], "latch")
     if final <= 0.0:
         raise ModelError("latch: the latch does not regenerate after sae")
@@ -540,7 +547,7 @@ DELAY_START_NS = 10.0
 # ranges. A pulse is about 1.6 times the slowest corner's delay. The rest is the low phase
 # of each mode's clock, because a shorter one leaves the ramp part charged and the next
 # code fast (0.22 ns at slow code 15, tt_1v80_27C, after 10 ns).
-DELAY_WIDTH = {1: (2.0, 0.45), 0: (2.0, 1.1)}
+DELAY_WIDTH = {1: (2.0, 0.9), 0: (2.0, 1.6)}
 DELAY_REST = {1: (10.0, 0.0), 0: (20.0, 0.0)}
 
 
@@ -648,7 +655,8 @@ def parameters(env, loads):
     result["CD_NODE_FF"] = 1e15 * loads["cd"]
     timing, timing_figures = timing_parameters(env, loads)
 
-    latch, latch_figures = latch_and_switch(env)
+    latch, latch_figures = latch_and_switch(env, 1e-3 * timing_figures["final_one_mv"],
+                                            1e-3 * timing_figures["final_zero_mv"], timing["CUT_NS"])
     result.update(latch)
     result["NOISE_MV"] = noise_sigma_mv(env)
 

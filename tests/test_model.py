@@ -212,12 +212,12 @@ def test_latch_that_does_not_regenerate_fails():
 
 def test_latch_deck_starts_each_pair_from_its_signal():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
-    deck = model_params.latch_deck(env, 0.25)
-    assert ".ic v(one_sl)=1.15000 v(one_slb)=0.90000" in deck
-    assert ".ic v(zero_sl)=0.90000 v(zero_slb)=0.65000" in deck
-    # every latch isolated from its lines
+    deck = model_params.latch_deck(env, 0.25, 0.25, cut_ns=0.2)
+    assert "vone_bl one_bl 0 1.15000" in deck and "vone_blb one_blb 0 0.90000" in deck
+    assert "vzero_bl zero_bl 0 0.90000" in deck and "vzero_blb zero_blb 0 0.65000" in deck
+    # the pairs are cut from their lines 0.2 ns before sae's edge; the held latches stay isolated
+    assert f"vcut cut_src 0 pwl(0 {{vpp}} {model_params.SAE_EDGE_NS - 0.2:.4f}n" in deck
     assert "viso iso 0 0" in deck
-    assert deck.count(" iso ") >= 6
 
 
 def test_failed_block_simulation_fails():

@@ -90,7 +90,7 @@ def test_failing_scale_finds_the_least_failing_scale(monkeypatch, threshold, exp
 
 def test_switch_measure_holds_the_latch_both_ways():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_VPP": "3.3"}
-    deck = model_params.latch_deck(env, 0.02)
+    deck = model_params.latch_deck(env, 0.24, 0.26)
     assert deck.count("\ntran ") == 2
     first, second = deck.split("alter vxp dc = -1m")
     assert "vxp sl vh 1m" in first and "vxn slb vh -1m" in first
