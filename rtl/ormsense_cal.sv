@@ -12,7 +12,7 @@
 
 module ormsense_cal #(
     parameter int SETTLE_CYCLES = 2,   // delay-line bias settles within 15 ns at every corner run
-    parameter int FAST_LAST_CODE = 5
+    parameter int FAST_LAST_CODE = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
