@@ -250,7 +250,9 @@ module ormsense_model (
             dv0 = pair_signal(row, pair, t_cut);
             dv_sae_mv[pair] = 1000.0 * dv0;
             dv0 = dv0 - (stored[row][pair] ? 1.0 : -1.0) * offset_mv / 1000.0;
-            sense_ns[pair] = sense_time(dv0, conductance_n(level), conductance_p(level));
+            // the latch starts from its noise when the cut holds less
+            sense_ns[pair] = sense_time(((dv0 < 0.0 ? -dv0 : dv0) > noise_mv / 1000.0) ? dv0 : noise_mv / 1000.0,
+                                        conductance_n(level), conductance_p(level));
             if ((dv0 < 0.0 ? -dv0 : dv0) <= 3.0 * noise_mv / 1000.0)
                 decided[pair] = ~stored[row][pair];
             else

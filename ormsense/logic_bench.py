@@ -14,13 +14,13 @@ PARAMETERS = os.path.join(ROOT, "tests", "cases", "logic_model_tt.txt")
 # name, testbench plusargs, and model parameters that the scenario replaces
 SCENARIOS = [
     ("nominal", {"START_CODE": 0}, {}),
-    ("rewrite", {"START_CODE": 0, "PASS_CODE": 5, "FORCED_ROWS": "2040"}, {}),
+    ("rewrite", {"START_CODE": 0, "PASS_CODE": 3, "FORCED_ROWS": "2040"}, {}),
     ("start_above", {"START_CODE": 9, "PASS_CODE": 4}, {}),
     ("start_above", {"START_CODE": 14, "PASS_CODE": 4}, {}),
     ("code15", {"START_CODE": 0, "PASS_CODE": 15}, {}),
     # no cell signal, and every latch leans 20 mV against the data, so no read is right
     ("dead", {"START_CODE": 0}, {"CS_FF": 0.0, "OFFSET_MV": 20.0}),
-    ("reset_mid", {"START_CODE": 0, "PASS_CODE": 6}, {}),
+    ("reset_mid", {"START_CODE": 0, "PASS_CODE": 3}, {}),
     # the first pass is forced to the fast range's last code, which the bench reads from the logic
     ("fast_cut", {"START_CODE": 0}, {}),
 ]
