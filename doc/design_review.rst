@@ -300,3 +300,177 @@ output latch and the read benches, and brought the drawn core3.
        nfets, drawn in core3.
      - bl_diff_fast and bl_diff_slow at ss_1v62_0C, core3_sense (lean and
        bl_diff_core3) and column_lean at every corner.
+
+Review of the landed macro and of the third revision
+----------------------------------------------------
+
+The landed macro was reviewed by reading its netlists, layout script, model,
+logic and benches and the waveforms of its read runs, and the revision that
+isolates the latch was then reviewed again from the specification and the plan
+alone. The rows named below are rows of ``signoff run signoff/ormsense.toml``
+or ``signoff/core3.toml``, which CI runs whole. Findings marked "not built yet"
+belong to the compact redraw, the model's time integration and the logic
+bench's new cases, and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 28 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - A latch on its lines with the cell attached regenerated at 0.25 to
+       0.39 ns, while the cell pushed over 100 uA into its line, so a latch
+       fired before the signal was overridden by the cell's charge. Every die
+       calibrated to code 1 and the search rejected nothing.
+     - Blocks the technique
+     - Each latch sits on its own nodes sl and slb behind two nfet_g5v0d10v5
+       isolation devices whose gates (iso) the control drives from VPP. iso
+       falls at the sense point, sae fires once iso is low, and iso rises
+       only when pend shows that every latch has one node near ground.
+     - failed_codes_fast, failed_codes_slow, failed_codes_coupled and
+       failed_codes_mismatch (at least one rejected code in every read run
+       and mismatch sample), control_cut0_fast and control_cut0_slow (code 0
+       cuts before the selected cell conducts), column_reconnect_flips (a
+       latch set against a full opposite share holds through reconnect).
+   * - RL-2
+     - A pfet_01v8 at VHALF gives 1.7 uS at ss_1v62_0C, so the latch
+       regenerated on its nfets alone: 1.14 ns from sae to half rail at ss.
+     - Risks the sense-time rows
+     - Low-threshold latch pfets (W 4, L 0.35), with the offset rerun.
+     - latch_offset_sigma, latch_regeneration_tau (at most 60 ps), and
+       core3_sense_time_0 to 2 on the extracted core3.
+   * - RL-3
+     - Fast code 15 fired 5.14 ns after the delay line's start at ss, so a
+       part calibrated there read in about 7 ns, and the datasheet allowed
+       such a part in use.
+     - Risks access_fast
+     - The fast range ends at FAST_LAST_CODE in the logic, the last code whose
+       access stays within 6 ns at ss_1v62_0C. Reaching it without a pass, or
+       passing first there, ends with cal_fail, and such a part runs in slow
+       mode only.
+     - access_fast_last_code (read_fast_last at ss_1v62_0C, calibrated to
+       the last code), the logic bench's fast_cut scenario, the delay_line
+       bench's code delays.
+   * - RL-4
+     - A stored 1 leaked 297 pA at Vgs = 0 and held 0.122 ms at sf_1v62_85C,
+       and the retention deck wrote its cell from an ideal source.
+     - Blocks the retention stretch
+     - Access devices of L 1 um. The retention bench writes and reads each
+       cell first, so the latch's restore through the isolation devices sets
+       the level that then decays. The datasheet gives a refresh interval.
+     - The retention row (stretch) at every corner at 85 C, and bl_diff_fast
+       at fs_1v98_0C with the slower cell.
+   * - RL-5
+     - The drift bench calibrated to a code that the macro never keeps, and
+       fs was left out of delay_fast_step on a false reason.
+     - Risks reads in use
+     - The drift bench calibrates by the macro's rule (the first code whose
+       cut differential beats 2 mV for both stored values, plus one) and
+       reads at the other end of temperature, VDD and VPP with 36 mV against
+       the data. delay_fast_step holds at every corner.
+     - drift_guard (wrong reads, at most 0), delay_fast_step at every corner,
+       control_guard_lift and control_guard_lift_slow.
+   * - RL-6
+     - wl_en, dl_in, dl_out, ra and rd carried no wire load, and the clock and
+       input pins were charged from the bench supply outside the power
+       figure, while VHALF's back-flow was subtracted.
+     - Minor
+     - Estimated metal1 wires on those nets in the macro top; the input
+       drivers have their own supply, counted in power_mw; charge pushed back
+       into a supply is not credited.
+     - power_fast, bl_diff_fast, and a unit test of the power measure with
+       back-flow.
+   * - RL-7
+     - The drawn cell is 52.8 um2, about twice what the MIM rules need.
+     - Risks the product's density
+     - Not built yet: the compact redraw at the MIM pitch.
+     - Listed in signoff/pending (RL-7).
+   * - RL-8
+     - The shields patch an asymmetric pre_b and wde_b route and cost about
+       10% of the signal.
+     - Costs signal
+     - Not built yet: control lines run across the pairs, no shields.
+     - Listed in signoff/pending (RL-8). The drawn lean of -2 to -4 mV comes
+       from this route (doc/failures.md).
+   * - RL-9
+     - The extracted 451 ohm of line resistance was mostly contact resistance
+       and cost about 39 CPU minutes.
+     - Blocks CI on two cores
+     - core3 is extracted for capacitance only, its bit-line ports sit at the
+       latch end, and the read benches take each line's resistance from its
+       drawn length (metal2 and metal4, 59 and 62 ohm).
+     - The pair_rw_ohm figures of every read run, and the CPU of each bench
+       in the README.
+   * - RL-10
+     - The lean window of 10 mV passes a real slip, and the planted shield
+       fault tests nothing near the limit.
+     - Risks the drawn core's rows
+     - Not built yet: lean rows at 5 mV and a layout fault near that limit,
+       with the compact redraw.
+     - Listed in signoff/pending (RL-10).
+   * - RL-11
+     - The latch nfets carry current in opposite directions, there are no
+       dummies, and the nwell is off centre.
+     - Minor
+     - Not built yet: with the compact redraw.
+     - Listed in signoff/pending (RL-11).
+   * - RL-12 to RL-16
+     - The model row cannot see crosstalk, the model freezes its neighbours,
+       the bit-line study compares unlike couplings, the model's coupling
+       names cross the project's, and the logic bench misses an unknown read
+       and a mode change mid-search.
+     - Model and logic, up to risks the logic bench
+     - Not built yet: the model integrated in time, the coupling-scale row,
+       the like-for-like study, one name per coupling, and the logic bench's
+       new cases.
+     - Listed in signoff/pending (RL-12 to RL-16). The read runs already
+       print the model's code beside the transistors' first pass.
+   * - PR-1
+     - A nominal part first passes at the noise floor, a few millivolts, and
+       a stored 1 conducts only while the word line is still rising, so a
+       step sized from 25 mV lifts it only to 26 to 77 mV.
+     - Blocks the bl_diff rows
+     - Trim units of L 4.2 give a fast step of 0.46 to 0.56 ns, sized on the
+       slowest build-up, a stored 1 through the long access device at
+       fs_1v98_0C.
+     - control_guard_lift and control_guard_lift_slow (the differential one
+       step after the pair first holds 2 mV, at least 100 mV at every corner),
+       bl_diff_fast and bl_diff_slow.
+   * - PR-2
+     - A noiseless balanced latch is tipped by what reaches it after the cut,
+       which carries the data's sign, so an early code passes.
+     - Blocks the bl_diff rows and the code-0 row
+     - Every read bench steps a seeded differential onto sl and slb at the
+       start of each access, sized from the latch_noise bench's estimate at
+       its corner, and iso rises only on pend.
+     - failed_codes_* in every read run; ``make code0-noise`` shows the same
+       pass at code 0 with and without the noise (doc/failures.md).
+   * - PR-3
+     - A search started three codes below a late model passes at once and
+       keeps a code a step later than a part started at 0.
+     - Risks the bl_diff rows
+     - Every read run and mismatch sample must reject a code, so a model
+       three or more codes late fails a row rather than hiding.
+     - failed_codes_fast, failed_codes_slow, failed_codes_coupled,
+       failed_codes_mismatch.
+   * - PR-4
+     - The model would start regenerating at the cut, the transistors at
+       sae, so the 15% row would be smaller than the gap between them.
+     - Risks model_sense_time
+     - Both sense times run from sae at VDD/2 to a half-rail differential on
+       sl and slb. The model holds the cut differential over the gap, and in
+       the comparison starts from the transistors' differential at sae, on
+       the latch node's capacitance from the extracted core3.
+     - model_sense_time at every corner, and unit tests of the latch root on
+       its node.
+   * - PR-5
+     - Capacitance-only extraction alone leaves the CI at 200 to 222 CPU
+       minutes, before the failed codes are added.
+     - Risks CI
+     - Each bench's budget set from one timed run of the revised read bench.
+     - The CPU of each bench and of the whole CI in the README; ci_cpu in
+       signoff/pending while it is over.

@@ -1,9 +1,11 @@
 # ormsense datasheet
 
 ormsense is a 16-word by 8-bit 1T1C DRAM macro on sky130A. A row is one word and
-every access reads or writes a whole row. The read is destructive and the sense
-amplifiers restore the row before its word line closes. Sense enable is timed by
-a trimmed delay line whose code is found at start-up by the calibration logic.
+every access reads or writes a whole row. Each pair's sense latch sits on its own
+nodes behind two isolation devices, so it decides on the differential its lines
+hold at one instant, the cut, and then restores the row through the same devices
+before the word line closes. The cut is timed by a trimmed delay line whose code
+is found at start-up by the calibration logic.
 
 ## Pins
 
@@ -23,43 +25,39 @@ a trimmed delay line whose code is found at start-up by the calibration logic.
 | cal_code[3:0], cal_fail | out | Chosen trim code, and a flag that no usable code was found |
 
 The user port is live only while `ready` is high. Before that the calibration
-logic owns the core's inputs.
+logic owns the core's inputs. A part that ends its fast-mode search with
+`cal_fail` runs in slow mode only (see Calibration).
 
 ## Access cycle
 
 A read starts when `clk` rises with `en` high and `we` low. The core's input
 latches are open while `clk` is low and hold through the high phase, so the row,
 the write data and `we` settle during the low phase and the word-line enable is
-simply `clk` gated by the latched `en`. It rises 0.14 ns after `clk` at tt and
-0.21 ns at ss. The selected word line and a dummy word line rise to VPP. The
-dummy word line opens a reference cell on the other line of the pair, whose
-storage node was reset to VHALF during precharge, so both lines carry the same
-load and see the same word-line coupling. The delay line starts from a light
-copy of the word-line enable's driver, so it starts with the word-line path.
-When it times out, `sae` rises and `sae_b` falls together, the latch resolves
-and restores the row, and about 0.8 ns later (tt) the output latch enable `ole`
-opens the gated receivers and passes the data to `dout`. When `clk` falls the
-word line closes first, `sae` is held about 0.8 ns longer (tt) so the row is
-restored, and then the pair is equalized to VHALF.
+`clk` gated by the latched `en`. The selected word line and a dummy word line
+rise to VPP. The dummy word line opens a reference cell on the other line of the
+pair, whose storage node was reset to VHALF during precharge, so both lines
+carry the same load and see the same word-line coupling. At the same edge the
+control turns off the pull-up of `iso`, the gate line of the isolation devices,
+and a weak keeper holds it at VPP.
 
-![Read access of row 0, fast mode, tt_1v80_27C](plots/access_tt_1v80_27C.png)
-
-The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
-0xFF), from the read_fast run at tt_1v80_27C of the CI run of 64f77da
-(schematic with the drawn core3's extracted line loads), plotted by
-`python3 -m ormsense.plot_access`. Times are from the rising `clk` edge.
-
-| Event, fast mode, tt_1v80_27C | Time from clk |
-|---|---|
-| wl_en rises | 0.12 ns |
-| Word line 0 at VPP/2 | 0.45 ns |
-| sae at VDD/2 (code 1) | 0.90 ns |
-| dout0 at VDD/2 | 1.93 ns |
+While `iso` is high each latch node follows its line. The delay line starts from
+a light copy of the word-line enable's driver, and when it times out a 5 V
+pull-down drives `iso` to ground: this is the cut. A thick-oxide receiver on
+`iso` fires `sae` and `sae_b` only once `iso` is near 1 V, well below the point
+where the isolation devices turn off, so the latch always regenerates on its own
+node of about 25 fF, not on the line. Every latch pulls the shared line `pend`
+low until one of its nodes is near ground. When the last latch has resolved,
+`pend` rises, `iso` returns to VPP, the output latch enable `ole` opens and
+`dout` follows. The latch then restores the line and the cell through the
+isolation devices. When `clk` falls the word line closes first, `sae` is held
+until the word line is below the cell's threshold, and then the lines and the
+latch nodes are equalized to VHALF.
 
 A write is the same cycle with the write driver on from the latched `din`, so
-the bit-lines are at the rails before the word line opens. The write driver is
-strong enough to flip a latch that has already resolved, so a write lands even at
-a trim code where sae fires early.
+the lines are at the rails before the word line opens. In a write `iso` stays
+high and `sae` fires at the delay line's output, and the write driver flips a
+latch that has already resolved through the isolation devices, so a write lands
+at any trim code.
 
 Inputs must be stable from a setup time before the rising edge of `clk` until
 after it. Changes during the high phase are ignored until `clk` falls. The
@@ -68,11 +66,10 @@ ahead.
 
 ## Calibration
 
-After reset release the logic waits 2 cycles for the delay-line bias (it settles
-within 15.3 ns at every corner and crossed corner run), then writes the pattern
-set. Row r holds word
-k = r >> 1, and bit i of word k is bit (i mod 3) of k, so each word sits on an
-even and an odd row and words k and 7 − k are complements:
+After reset release the logic waits 2 cycles for the delay-line bias, then
+writes the pattern set. Row r holds word k = r >> 1, and bit i of word k is
+bit (i mod 3) of k, so each word sits on an even and an odd row and words k and
+7 − k are complements:
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -82,28 +79,38 @@ Starting at `start_code`, it reads rows 0 to 15 and compares each with its word.
 At the first wrong word it rewrites that row alone (the failed read wrote the
 wrong data back), steps the code up and starts the pass again. The first code
 that passes a whole pass, plus one guard step, becomes `cal_code`, and `ready`
-rises. If code 15 fails, or is the first to pass, the logic stays at code 15 with
-`cal_fail` and `ready` both set, so the part can still be used at its slowest
-sense timing.
+rises.
 
-A search that passes its first code takes two cycles of reset synchronisation,
-2 settle cycles, 16 writes and 16 reads, and each failing code adds a rewrite and
-up to 16 reads. From code 0 in fast mode `ready` rose 0.73 us after reset release
-in every read_fast run of the CI run of 64f77da (schematic).
+Code 0 of both ranges cuts before the selected cell conducts at every corner, so
+a read at code 0 holds no signal at the cut and the latch decides on its own
+offset and noise. A part therefore fails its first codes and passes once the
+differential at the cut beats its offset and the worst pattern's coupling, and
+the calibrated code follows the corner, the die, the mode and the coupling. One
+guard step is sized so that a first pass at the noise floor, a few millivolts,
+becomes at least 100 mV where the signal builds slowest (a stored 1 at
+fs_1v98_0C, whose access device conducts only once the word line is near 2 V).
+
+The fast range ends at code 4. At ss_1v62_0C code 5 reads in 6.39 ns, over the
+6 ns of the specification, so the logic never keeps a fast code above 4. A search
+that reaches code 4 without a pass, or passes first there, stops with `cal_fail`
+and `ready` both set and `cal_code` at 4. Such a part must be run in slow mode,
+whose range runs to code 15. In slow mode a search that fails code 15, or passes
+first there, ends the same way at code 15.
+
 Leave `start_code` at 0 unless the part's code is known from an earlier
-calibration at the same temperature and supplies.
+calibration at the same temperature and supplies. A start at or above the part's
+first passing code skips the search and keeps a later code than a part started
+lower would.
 
 A change of `mode` while `ready` is high reruns the whole calibration. This
-overwrites the whole array with the pattern set, so user data is lost. Refresh is
-the user's job: every row must be read within the retention time.
+overwrites the whole array with the pattern set, so user data is lost.
 
 The trim is set at one temperature and supply, and the part is used over others.
-The drift bench calibrates at one end of the ranges (0 C, 1.62 V, VPP 3.3 V) and
-reads at the other (85 C, 1.98 V, VPP 3.6 V), both ways. The sense point moves
-against the delay at the calibrated code by at most 0.64 of a fast step
-(sf_1v62_85C, drift bench in the CI run of 64f77da, schematic), so the one guard
-step covers it and no recalibration is needed
-when temperature and supplies move within their ranges. A mode change or a reset
+The drift bench calibrates by the macro's own rule at one end of the ranges
+(0 C, 1.62 V, VPP 3.3 V) and reads at the other (85 C, 1.98 V, VPP 3.6 V), both
+ways, with 36 mV of offset (three sigmas of the 12 mV limit) held against the
+data, and no read is wrong at any corner. No recalibration is needed while
+temperature and supplies move within their ranges. A mode change or a reset
 recalibrates.
 
 ## The real-number model

@@ -431,3 +431,27 @@ the reads stop with an error if a latch holds less than 80% at reconnect.
 and sl 0.05 against 0.01 fF, so pre_b's rising edge leaves about 3.5 mV on one
 side. This is the asymmetric route that the shields only patch; it is left for
 the compact redraw.
+
+## A balanced latch at code 0
+
+**A noiseless latch at code 0 is tipped by what follows the cut.** Code 0 cuts
+before the selected cell conducts, so the latch holds no signal at the cut.
+Without noise, a latch that balances is tipped by whatever reaches its nodes
+after the cut (the word line and the cell's signal through the off isolation
+device, the solver's tolerance), and those carry a direction that silicon would
+not give. `make code0-noise` runs the read bench's macro deck from start code 0
+at tt_1v80_27C twice, once as the read benches run it, with a seeded noise step
+of 0.99 mV rms at the cut on each latch, and once with the noise sources set to
+zero. Both fail the first read of the pass (row 0, word 0x00), but for different
+reasons. Without the noise seven of the eight latches read 1, all tipped the same
+way. With it four of eight read wrong, as an even coin gives. The right half of
+the plot also shows why a noiseless run could pass an early code: the
+direction is set by the circuit after the cut, so on a row whose data happen to
+lie that way every latch reads right. Every read bench therefore carries the
+noise source, and a read deck without it is refused.
+
+![Code 0 with and without latch noise](plots/code0_noise.png)
+
+The plot is from `make code0-noise` on the tree of this revision (schematic macro
+with the drawn core3's loads, sweeps/code0_noise.py): row 0 at code 0, word line,
+iso, sae and the latch-node differential of pairs 0 and 1.

@@ -95,3 +95,31 @@ levers that remain either change what is judged (a capacitance-only core3,
 about 39 minutes) or need a new circuit that keeps the word line's power and
 power-up rows (a leaner word-line driver, about 8% of a read run). Neither
 alone reaches 200.
+
+## Attempt 5: capacitance-only core3, and the solver's tolerances on the isolated latch
+
+The revision with the isolated latch took core3's capacitance-only extraction,
+with each line's wire resistance from its drawn length (59 and 62 Ohm), as the
+review advised. It also added a failed code to every read run, a read run at
+the fast range's last code, and a latch that regenerates in about 0.2 ns on its
+own node, which needs finer time steps around every sense point.
+
+One read_fast run at tt_1v80_27C with the machine nearly to itself took 772 s
+of ngspice analysis for 16,746 time points and 68,969 iterations, against about
+450 s and 12,500 time points for the landed latch. Two changes were run by hand
+on that deck, side by side:
+
+| Run, read_fast at tt_1v80_27C | Time points | Analysis | bl_diff_mv | access_ns | power_mw |
+|---|---|---|---|---|---|
+| trtol 2 (as run) | 16,746 | 772 s | 208.4 | 2.574 | 0.498 |
+| trtol 3 | 14,106 | 665 s | 209.2 | 2.573 | 0.486 |
+| trtol 2, Gear integration | 24,474 | 1,068 s | | | |
+
+trtol 3 saved 14% of the time and moved the power figure by 2.3%, past the 2%
+that set trtol 2, so it was not taken. Gear took 38% longer and was dropped
+before its figures were read.
+
+Result: the revised macro's read runs take 850 to 1,040 s each with eight runs
+sharing the machine (trial run of the whole .ci/run on a clean clone), about
+16 CPU minutes each and about 350 for the 22 read runs and mismatch samples,
+against 200 for the whole run. The item stays pending.
