@@ -60,7 +60,7 @@ riso iso_src iso 500
 
 .control
 set num_threads=1
-save v(sn1) v(sn0) v(bl1) v(blb1) v(sl1) v(slb1) v(wl)
+save v(sn1) v(sn0) v(bl1) v(blb1) v(sl1) v(slb1) v(wl) v(vdd)
 tran 10p 40n
 let written_high = -1
 let written_low = 9
