@@ -6,7 +6,7 @@ COSIM  := $(BUILD)/cosim/read_cosim.vvp $(BUILD)/cosim/read_cosim_verify.vvp
 CONFIG := signoff/ormsense.toml
 CORNER ?= tt_1v80_27C
 
-.PHONY: all deps cosim lint layout test main signoff check crossed sense-lead bitline-study retention-temperature code0-noise clean
+.PHONY: all deps cosim lint layout test main signoff check crossed bitline-study retention-temperature code0-noise clean
 
 all: cosim lint layout
 
@@ -58,10 +58,6 @@ check: all deps test
 # each block's shortest bench at the crossed corners, outside CI (doc/crossed_corners.md)
 crossed: all deps
 	bash sweeps/crossed.sh
-
-# how early sae must fire for a latch offset to decide a read, outside CI (doc/attempts/trim_range_start.md)
-sense-lead:
-	$(PYTHON) sweeps/sense_lead.py
 
 # retention at the calibrated code over temperature at the typical corner, outside CI (doc/datasheet.md)
 retention-temperature: all deps

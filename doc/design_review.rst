@@ -282,13 +282,12 @@ output latch and the read benches, and brought the drawn core3.
        tt_1v80_27C, before the clock edge that starts the access, and never at
        ss_1v62_0C.
      - Blocks the technique
-     - None in this revision. A latch cut off from its lines at sae has a sense
-       point at the signal at tt, but needs its own timing, restore and a new
-       core3 drawing. The first step's extra load keeps code 1 after the
-       latest 100 mV point, and the bl_diff rows hold the read.
-     - ``make sense-lead`` (doc/attempts/trim_range_start.md, three recorded
-       attempts), trim_range_start in signoff/pending, and bl_diff_fast,
-       bl_diff_slow and reads_mismatch at the calibrated code.
+     - None in that revision. The third revision cuts the latch from its lines
+       at the sense point (RL-1 below), with its own timing, restore and a
+       redrawn core3.
+     - The three attempts in doc/attempts/trim_range_start.md, whose
+       sense-lead sweep went with the landed latch. Now the rows of RL-1
+       (failed_codes_* and control_cut0_*).
    * - RV-9
      - At ss_1v62_0C the precharge and reference-reset nfets pull a node down
        to VHALF with their source at VHALF and pass about 1 uA. A reference

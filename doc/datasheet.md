@@ -117,83 +117,115 @@ recalibrates.
 
 model/ormsense_model.sv is a real-number SystemVerilog model of the core with
 the calibration logic's core port. A read shares each cell's charge onto its line
-with the time course of the word line, and at sense enable each latch resolves by
-the coupled latch equation of "Crosstalk Induced Fault Analysis and Test in
-DRAMs" (Yang and Mourad, Section 3 and Appendix I), with the roots built from A, B
-and C and the neighbours' regeneration as the driving terms. G_N and G_P (minus
-the pfet transconductance, as written there), the line and cell capacitances, the
-word-line timing and the delay of every trim code are measured at the corner by
-short block simulations (ormsense/model_params.py), and Cc and Cd come from the
-extracted core3.
+with the time course of the word line, and each line loses part of its signal to
+its partner through Cc and picks up the neighbouring pair's through Cd, until the
+cut. At the cut each latch holds its pair's differential, and at sae it resolves
+on its own nodes by the coupled latch equation of "Crosstalk Induced Fault
+Analysis and Test in DRAMs" (Yang and Mourad, Section 3 and Appendix I), with
+the roots built from A, B and C. Behind the isolation devices the two nodes
+carry C_LATCH to ground and C_LATCH_PAIR between them and no neighbour couples
+in, so the growing root is (G_N - G_P)/(C_LATCH + 2 C_LATCH_PAIR). A
+differential inside three sigmas of the latch's input noise decides at random
+in silicon, and the model takes it as wrong, so its choice errs a code late.
+
+G_N and G_P (minus the pfet transconductance, as written there) come from a
+latch cut from its lines before sae, held at levels along its regeneration. The
+line, cell and latch-node capacitances come from the extracted core3 with the
+output latch's receivers on the nodes, the word-line timing, the gap from the cut
+to sae and the delay of every trim code from short block simulations of the
+control, the word-line driver and the delay line, and the noise from the
+latch_noise bench, all at the corner (ormsense/model_params.py).
 
 The model bench reads rows 0 and 1 of the extracted core3 with every pair
 storing 1, so both cell levels are read with both neighbours swinging the other
-way, and compares the time from sae to a half-rail differential with the
-model's. Every transistor read run first runs the same block simulations and the
-model's search from code 0, and starts its own search three codes below the
-model's choice.
+way, and times each latch from sae at VDD/2 to a half-rail differential on sl
+and slb. The model starts from the transistors' differential at sae, so the
+comparison tests the latch equation alone. Every transistor read run first runs
+the same block simulations and the model's search from code 0, and starts its
+own search three codes below the model's choice.
 
-| Corner | Transistors, row 0 / row 1 | Model | Error | Model's code, fast / slow | Transistors' code |
+| Corner | Transistors, row 0 / row 1 | Model from their differential at sae | Error | Model's code, fast / slow | Transistors' first pass, fast / slow |
 |---|---|---|---|---|---|
-| tt_1v80_27C | 0.502 / 0.530 ns | 0.502 / 0.527 ns | 0.6% | 1 / 1 | 1 / 1 |
-| ss_1v62_0C | 0.725 / 0.973 ns | 0.697 / 0.986 ns | 3.9% | 1 / 1 | 1 / 1 |
-| ff_1v98_0C | 0.375 / 0.378 ns | 0.357 / 0.355 ns | 5.9% | 1 / 1 | 1 / 1 |
-| sf_1v62_85C | 0.654 / 0.693 ns | 0.667 / 0.716 ns | 3.2% | 1 / 1 | 1 / 1 |
-| fs_1v98_0C | 0.403 / 0.401 ns | 0.406 / 0.399 ns | 0.7% | 1 / 1 | 1 / 1 |
+| tt_1v80_27C | 0.218 / 0.194 ns | 0.223 / 0.184 ns | 5.1% | 2 / 2 | 1 / 1 |
+| ss_1v62_0C | 0.298 / 0.262 ns | 0.311 / 0.248 ns | 5.3% | 2 / 2 | 1 / 1 |
+| ff_1v98_0C | 0.147 / 0.139 ns | 0.141 / 0.126 ns | 9.8% | 2 / 2 | 1 / 1 |
+| sf_1v62_85C | 0.257 / 0.234 ns | 0.257 / 0.218 ns | 6.8% | 2 / 2 | 1 / 1 |
+| fs_1v98_0C | 0.211 / 0.170 ns | 0.218 / 0.169 ns | 3.2% | 2 / 2 | 1 / 1 |
 
-Figures from the model bench and the read runs of the CI run of 64f77da (the
-transistor times on the extracted core3, the codes of the read runs on the
-schematic with its loads). The limit on the error is 15%.
+Sense times from the model bench (transistors on the extracted core3), codes from
+the read runs (schematic with the drawn core3's loads), all in the CI run of
+69ce87a. The limit on the error is 15%. The model keeps code 2 at every corner,
+so its first pass is code 1, the same as the transistors'. The latch node comes
+to 25.4 to 25.8 fF to ground and 8.3 to 9.4 fF to its partner on the extracted
+core3, and the gap from the cut to sae is 0.10 ns (ff_1v98_0C) to 0.20 ns
+(ss_1v62_0C).
 
 ## Delay line
 
-| Range, tt_1v80_27C | Code 0 | Least step | Code 15 |
-|---|---|---|---|
-| Fast | 0.22 ns | 0.236 ns | 4.09 ns |
-| Slow | 0.22 ns | 0.593 ns | 10.24 ns |
+| Range, from the delay line's input | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C | sf_1v62_85C | fs_1v98_0C |
+|---|---|---|---|---|---|
+| Code 0 | 0.13 ns | 0.21 ns | 0.09 ns | 0.16 ns | 0.11 ns |
+| Least fast step | 0.532 ns | 0.555 ns | 0.456 ns | 0.555 ns | 0.456 ns |
+| Fast code 4, the last usable | 2.39 ns | 2.90 ns | 1.99 ns | 2.76 ns | 2.09 ns |
+| Fast code 15 | 8.43 ns | 10.01 ns | 7.05 ns | 9.45 ns | 7.50 ns |
+| Least slow step | 0.754 ns | 0.791 ns | 0.735 ns | 0.875 ns | 0.650 ns |
+| Slow code 15 | 15.1 ns | 16.4 ns | 13.1 ns | 16.1 ns | 14.1 ns |
+| Static current | 38.8 uA | 48.8 uA | 42.1 uA | 47.2 uA | 36.2 uA |
 
-Figures from the delay_line bench at tt_1v80_27C in the CI run of commit
-64f77da (schematic), measured from the delay line's input. Both ranges run the
-same ramp current, and the slow range adds twice each trim load behind a switch,
-so code 0 is the same in both. Codes 1 to 15 also carry one extra load, so the
-step from code 0 to code 1 is about 1.7 fast steps longer than the others, to
-keep code 1 after the signal when a balanced latch passes code 0. The delay is
-monotonic in code in both ranges at every corner, the least fast step is 0.236 ns at tt_1v80_27C,
-and the block draws 24 to 37 uA static current. Its bias is set by a poly resistor
-into a diode-connected nfet, so it needs no start-up circuit, and it settles
-within 14.6 ns of the supply at every corner.
+Figures from the delay_line bench in the CI run of 69ce87a (schematic). The
+ramp's tail takes a share of the ramp's charge at the start, which carries code
+0 most of the way to the trip point, so that with the control's two stages and
+the 5 V pull-down on iso the code-0 cut comes 42 to 75 ps before a stored 0
+starts to conduct (control bench, rows control_cut0_fast and control_cut0_slow).
+The trim loads are nfet gate capacitors of W 2 by L 4.2, one unit a bit weight in
+the fast range, and the slow range adds one more unit per bit behind a switch, so
+a slow step is about two fast steps at the same ramp current. The delay is
+monotonic at every corner. The bias is set by a poly resistor into a
+diode-connected nfet, so it needs no start-up circuit, and settles within
+14.7 ns of the supply.
+
+The step is long because one guard step must lift a first pass at the noise
+floor to 100 mV where the signal builds slowest. On the control bench's column
+with the real word-line path the pair holds at least 103 mV one fast step after
+it first holds 2 mV (fs_1v98_0C, where a stored 1 conducts only once the word
+line is near 1.9 V), and at least 158 mV one slow step after it.
 
 ## Figures
 
 Macro figures are from the schematic with the drawn core3's extracted line
 loads, core3's own figures are from its extracted netlist, and the rest say
-where they come from. All are printed by the CI run of commit 64f77da, and the
+where they come from. All are printed by the CI run of commit 69ce87a, and the
 README gives every read run.
 
 | Figure | tt_1v80_27C | Worst corner | Limit | Source |
 |---|---|---|---|---|
-| Read access, fast mode | 2.02 ns | 2.85 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
-| Read access, slow mode | 2.26 ns | 3.09 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
-| Least bit-line differential at sae, fast mode | 179 mV | 141 mV (fs_1v98_0C) | 100 mV | read_fast, schematic |
-| Least bit-line differential at sae, slow mode | 209 mV | 194 mV (sf_1v62_85C) | 100 mV | read_slow, schematic |
+| Read access, fast mode, calibrated code | 2.89 ns | 4.26 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
+| Read access, fast mode, last usable code 4 | | FAST_LAST_ACCESS (ss_1v62_0C) | 6 ns | read_fast_last, schematic |
+| Read access, slow mode | 3.69 ns | 5.04 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
+| Least bit-line differential at sae, fast mode | 227 mV | 186 mV (fs_1v98_0C) | 100 mV | read_fast, schematic |
+| Least bit-line differential at sae, slow mode | 247 mV | 221 mV (sf_1v62_85C) | 100 mV | read_slow, schematic |
 | Wrong bits with Cc and Cd x1.5, fast mode | | 0 (ss_1v62_0C) | 0 | read_coupled, schematic |
-| Wrong bits over ten mismatch samples | 0 (tt_1v80_27C) | | 0 | core_mismatch, extracted core3 |
-| Power, fast mode, a read every 20 ns | 0.328 mW | 0.413 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
-| Calibrated code, both modes | 1 | 1 over every run | | read runs, schematic |
-| Latch offset sigma, 30 samples | 7.7 mV | | 12 mV | latch_offset, schematic |
-| Model's sense time against core3 | 0.6% | 5.9% (ff_1v98_0C) | 15% | model bench, model and extracted |
-| Retention at 85 C, read at the calibrated code | 0.978 ms | 0.122 ms (sf_1v62_85C) | 1 ms (stretch) | retention, schematic and model |
-| Drift of the sense point, 0 to 85 C | 0.28 steps | 0.64 steps (sf_1v62_85C) | 1 step | drift, schematic |
-| core3 differential at sae 1 ns after the word line | 188 mV | 164 mV (sf_1v62_85C) | 100 mV | core3_sense, extracted |
+| Wrong bits over ten mismatch samples | 0 | | 0 | core_mismatch, extracted core3 |
+| Codes rejected by the search, every run and sample | 1 | 1 | at least 1 | read runs and core_mismatch |
+| Power, fast mode, a read every 20 ns | 0.486 mW | 0.644 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
+| Latch offset sigma, 30 samples | 4.9 mV | | 12 mV | latch_offset, schematic |
+| Latch regeneration time constant | 44 ps | 57 ps (ss_1v62_0C) | 60 ps | latch_offset, schematic |
+| Model's sense time against core3 | 5.1% | 9.8% (ff_1v98_0C) | 15% | model bench, model and extracted |
+| Retention at 85 C, read at the calibrated code | RET_TT | RET_WORST | 1 ms (stretch) | retention, schematic and model |
+| core3 differential at sae 1 ns after the word line | 141 mV | 109 mV (fs_1v98_0C) | 100 mV | core3_sense, extracted |
 
 | Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
 |---|---|---|---|
-| clk to wl_en | 0.14 ns | 0.21 ns | 0.11 ns |
-| Code 0's sae before the pair holds 20 mV | 72 ps | 92 ps | 56 ps |
-| sae to sae_b skew | 36 ps | 43 ps | 24 ps |
+| clk to wl_en | 0.16 ns | 0.23 ns | 0.12 ns |
+| Code 0's cut before a stored 0 conducts | 61 ps | 73 ps | 45 ps |
+| Cut to sae | 140 ps | 213 ps | 107 ps |
+| sae to ole | 0.82 ns | 1.37 ns | 0.59 ns |
+| sae to sae_b skew | 33 ps | 40 ps | 21 ps |
 
-clk to wl_en is from the control bench runs while designing (schematic,
-estimated line loads). The other lines are from the CI run of 64f77da.
+Figures from the control bench in the CI run of 69ce87a (schematic, estimated
+line loads). ole waits for pend, which every latch holds low until one of its
+nodes is near ground, and the weak pull-up that lets pend mark that point sets
+most of the time from sae to ole.
 
 ## Current
 
@@ -202,45 +234,42 @@ estimated line loads). The other lines are from the CI run of 64f77da.
 | tt_1v80_27C | 37.9 uA | 27.7 uA |
 | ss_1v62_0C | 28.8 uA | 20.4 uA |
 | ff_1v98_0C | 49.5 uA | 37.4 uA |
-| sf_1v62_85C | 32.9 uA | 24.0 uA |
+| sf_1v62_85C | 33.0 uA | 24.0 uA |
 | fs_1v98_0C | 43.5 uA | 31.5 uA |
 
-Idle currents are from the idle bench in the CI run (schematic, taken from a
-transient). Nearly all of it is the delay line's bias, which runs all the time so
-that the first access after idle needs no settling. In fast mode with a read
-every 20 ns the macro draws 0.328 mW at tt_1v80_27C and 0.413 mW at
-ff_1v98_0C (read_fast, transistors).
-
-The calibration logic is digital in the transistor benches, so its power comes
-from the stock flow's report on the routed logic (sky130hd, typical library,
-tt_025C_1v80): 0.34 mW with every input toggling once in ten cycles. With
-its registers holding after `ready`, which is how a user runs it, its clock tree
-and registers draw 0.19 mW (power_ready_mw of the flow bench in the same run).
-Macro and logic together then come to about 0.52 mW at tt_1v80_27C,
-against the specification's 0.6 mW for the macro. The logic's registers are
-clocked every cycle after `ready`, and gating that clock is the first cut if the
-budget is needed.
+Idle currents are from the idle bench in the CI run of 69ce87a (schematic,
+taken from a transient). Nearly all of it is the delay line's bias, which runs
+all the time so that the first access after idle needs no settling. In fast mode
+with a read every 20 ns the macro draws 0.486 mW at tt_1v80_27C (read_fast),
+of which 0.36 mW is VDD, 0.12 mW VPP (word lines and the iso level shifter and
+driver) and 0.013 mW the input pins' drivers, which the power figure counts.
+Charge pushed back into VHALF is not credited.
 
 ## Calibration logic
 
 | Figure | Value | Limit |
 |---|---|---|
-| Failed checks of the logic bench | 0 | 0 |
+| Failed checks of the logic bench | 0 of 97 | 0 |
 | Unknown output bits after reset (Icarus) | 0 | 0 |
 | Violations after detailed routing | 0 | 0 |
-| Worst setup slack, slow and fast, 5% derate | 0.112 ns | at least 0 |
-| Worst hold slack, slow and fast, 5% derate | 0.172 ns | at least 0 |
-| Power at tt_025C_1v80, inputs toggling once in ten cycles | 0.336 mW | |
-| Power at tt_025C_1v80, registers holding after ready | 0.190 mW | |
+| Worst setup slack, slow and fast, 5% derate | 0.139 ns | at least 0 |
+| Worst hold slack, slow and fast, 5% derate | 0.173 ns | at least 0 |
+| Power at tt_025C_1v80, inputs toggling once in ten cycles | 0.476 mW | |
+| Power at tt_025C_1v80, registers holding after ready | 0.216 mW | |
 
-The logic bench (benches/logic_tb.sv) runs the calibration logic around the
-real-number model in Icarus and checks the search, the guard step, a start above
-the sense point, the row rewrite after a failing read, `cal_fail` with a dead
-array and with code 15 as the first pass, a mode change while ready, a reset in
+Figures from the logic and flow benches in the CI run of 69ce87a. The logic
+bench (benches/logic_tb.sv) runs the calibration logic around the real-number
+model in Icarus and checks the search, the guard step, a start above the sense
+point, the row rewrite after a failing read, `cal_fail` with a dead array, with
+code 15 as the first pass and with the fast range's last code as the first pass
+(the part then calibrates in slow mode), a mode change while ready, a reset in
 the middle of a search, and the user port before and after `ready`. The flow
 (flow/run_flow.sh) is the stock OpenROAD flow on sky130hd at 50 MHz with a 5%
 derate, timed at ss_100C_1v60 and ff_n40C_1v95. The fast library stops at
-1.95 V, below the macro's 1.98 V.
+1.95 V, below the macro's 1.98 V. With its registers holding after `ready` the
+logic draws 0.22 mW, so macro and logic together come to about 0.70 mW at
+tt_1v80_27C, against the specification's 0.6 mW for the macro alone. Gating the
+logic's clock after `ready` is the first cut if a system budget needs it.
 
 ## Retention
 
@@ -272,28 +301,30 @@ every row within the figure of the hottest corner the part sees.
 ## Noise
 
 ngspice's devices are silent in transient, so noise is an estimate. The
-latch_noise bench holds one line of a latch with its switches on and takes the
-input-referred noise of the other half from .noise over the regeneration
-bandwidth 1/(4 tau), with tau the line capacitance over g_mn + g_mp at VHALF. The
-kT/C of both lines, sampled at the end of precharge on 44 fF, is added in
-quadrature.
+latch_noise bench breaks the isolated latch's cross-coupling, takes the input
+noise of one half from .noise over the regeneration bandwidth 1/(4 tau), with
+tau the node capacitance over g_mn + g_mp, and adds the kT/C of both latch nodes
+at the cut in quadrature. The read benches step a seeded differential of this
+rms onto each latch's nodes at the start of every access.
 
-| Corner | Latch input noise | kT/C, both lines | Total, rms |
+| Corner | Latch input noise | kT/C, both nodes | Total, rms |
 |---|---|---|---|
-| tt_1v80_27C | 0.46 mV | 0.43 mV | 0.64 mV |
-| ss_1v62_0C | 0.44 mV | 0.41 mV | 0.61 mV |
-| ff_1v98_0C | 0.43 mV | 0.41 mV | 0.60 mV |
-| sf_1v62_85C | 0.51 mV | 0.47 mV | 0.70 mV |
-| fs_1v98_0C | 0.43 mV | 0.41 mV | 0.59 mV |
+| tt_1v80_27C | 0.75 mV | 0.65 mV | 0.99 mV |
+| ss_1v62_0C | 0.74 mV | 0.64 mV | 0.97 mV |
+| ff_1v98_0C | 0.70 mV | 0.62 mV | 0.94 mV |
+| sf_1v62_85C | 0.85 mV | 0.73 mV | 1.12 mV |
+| fs_1v98_0C | 0.70 mV | 0.62 mV | 0.94 mV |
 
-Figures from the CI run (schematic, an estimate). Against a least differential
-of 100 mV at sense enable the total is below 1 mV at every corner.
+Figures from the CI run of 69ce87a (schematic, an estimate).
 
 ## Bit-line arrangements
 
 The model compared the drawn folded bit-lines with folded lines twisted at
 mid-length and with open bit-lines, over the same pattern set, with
-`make bitline-study` (sweeps/study.toml) on the tree of aa4ef40. Twisted lines see both lines
+`make bitline-study` (sweeps/study.toml) on the tree of aa4ef40, which had the
+latch on the lines. That study has not been run on the isolated latch, and it
+compares unlike couplings (review finding RL-14, listed in signoff/pending), so
+its figures below describe the landed design only. Twisted lines see both lines
 of a neighbouring pair, whose swings cancel, and keep only the coupling between
 the two lines of their own pair. Open lines have their partner in the other
 array and couple through Cc to a data line on each side. The failing scale is the
@@ -318,60 +349,54 @@ calibrated without it, with the 36 mV offset allowance.
 | fs_1v98_0C | twisted | 1 / 1 | 170 / 216 mV | 48 / 48 |
 | fs_1v98_0C | open | 1 / 1 | 154 / 199 mV | 2 / 3 |
 
-Every arrangement calibrates to code 1 and reads the pattern set correctly at
-every corner. Twisting doubles the coupling margin of the drawn array (a read
-first fails at 48 times the extracted Cc and Cd against 24), while open lines
-fail at 2 to 3 times, which is why the drawn array is folded. The drawn array
-already holds 24 times its coupling, so twisting buys nothing that the
-specification's 1.5 asks for, at a cost in area and in shorts between
-non-adjacent lines.
+On the landed design twisting doubled the coupling margin of the drawn array,
+while open lines failed at 2 to 3 times the extracted coupling, which is why the
+drawn array is folded.
 
-![Least differential against trim code](plots/bl_diff_code_fs_1v98_0C.png)
-
-The least differential at sae over the pattern set against the trim code, from
-the model with the block figures of the model bench at fs_1v98_0C in the CI run,
-where the stored 1 has the least signal (`python3 -m ormsense.plot_model`). At
-code 1 the model gives 168 mV in fast mode, while the read_fast run of the
-transistors at the same corner gives 141 mV, so the model is about 27 mV
-optimistic for the slowest stored 1.
-
-![Trim code over the corners](plots/trim_codes.png)
-
-The calibrated code of every read run and mismatch sample in the CI run beside
-the model's choice at the same corner (`python3 -m ormsense.plot_figures`).
-
-![Read access against VDD](plots/access_vdd.png)
+The plots of the least differential against the trim code, of the trim codes
+over the corners and of the access against VDD in doc/plots were made on the
+landed design (the CI run of 64f77da) and are kept as its record. They have not
+been made again for the isolated latch.
 
 ## Drawn core
 
 ![core3 as drawn](plots/core3.png)
 
-core3 holds three adjacent pairs with their 48 cells, six reference cells,
-precharge, write drivers and latches, drawn in Magic from the kit's device
-generators (layout/core3.tcl). It is DRC and LVS clean, and its extracted
-netlist gives Cc, Cd, the line capacitance and the wire resistance that every
-read of the full array takes (signoff/core3.toml, CI run of 64f77da).
+core3 holds three adjacent pairs with their 48 cells of L 1 um access devices,
+six reference cells, precharge, write drivers, and each pair's isolation devices,
+latch with its low-threshold pfets and resolved detector, drawn in Magic from the
+kit's device generators (layout/core3.tcl). It is DRC and LVS clean and is
+extracted for capacitance only. Its middle pair gives Cc, Cd and the line's
+capacitance that every read of the full array takes, and each line's resistance
+comes from its drawn length, 158 um (bl) and 165 um (blb) of metal2 and metal4
+from the latch-end port, 59 and 62 Ohm with the vias (signoff/core3.toml and the
+read runs, CI run of 69ce87a).
+
+| core3, extracted | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C | sf_1v62_85C | fs_1v98_0C | Limit |
+|---|---|---|---|---|---|---|
+| Differential at sae 1 ns after the word line | 141 mV | 149 mV | 155 mV | 138 mV | 109 mV | 100 mV |
+| Lean of the three latches | -2.7 to -3.4 mV | -3.2 to -3.5 mV | -3.7 to -3.8 mV | -3.9 to -4.1 mV | -2.1 mV | 10 mV |
+| sae to half-rail differential on sl, slb | 0.245 ns | 0.306 ns | 0.178 ns | 0.296 ns | 0.229 ns | 1.3 ns |
+
+The drawn latches lean -2 to -4 mV, against +0.17 mV on the schematic, because
+bl takes 0.27 fF from pre_b against 0.18 fF on blb. This is the asymmetric route
+that the shields only patch, and it goes with the compact redraw.
 
 ## Known limits
 
-- Every read run and every mismatch sample passes its search at code 0 and
-  calibrates to code 1, so the search rejects no code. The latch sits on the
-  lines with the cell attached, and the cell's charge overrides a latch that
-  has only started to resolve, so an offset decides a read only when sae fires
-  0.71 ns or more before the pair holds 20 mV (tt_1v80_27C, `make sense-lead`,
-  schematic), which is before the access starts. Code 1 is placed late enough
-  that the differential there is at least 100 mV, with the least margin at
-  fs_1v98_0C (141 mV). doc/attempts/trim_range_start.md gives the three
-  attempts, and doc/failures.md the waveform. The model agrees: it passes code 0
-  at every corner for the same reason.
-- Retention at 85 C under the worst pattern is below the 1 ms stretch target at
-  three of the five corners (table above). A refresh must reach every row within that time.
-- The drawn line is 43 fF of wire to ground, against 35 fF planned for the whole
-  line, so Cs/(Cs + Cbl) is near 0.3, not 0.4.
-- The latch takes up to 1.14 ns from sae to a half-rail differential at
-  ss_1v62_0C on the drawn core3 (core3_sense, extracted), against 0.9 ns to full
-  swing in the access budget. The fast access at ss is still 2.85 ns against
-  6 ns.
-- The model gives a stored 0 about 25 mV less signal than the transistors do
-  (doc/attempts/model_sense_time.md), which errs on the safe side for its choice
-  of code.
+- The fast range ends at code 4, because code 5 reads in 6.39 ns at ss_1v62_0C.
+  A part whose search ends with `cal_fail` in fast mode runs in slow mode only.
+- The trim step is long (0.46 to 0.56 ns fast) so that one guard step lifts a
+  first pass at the noise floor to 100 mV at fs_1v98_0C. Every nominal run and
+  every mismatch sample therefore passes first at code 1 and keeps code 2: the
+  search rejects code 0 everywhere, but the calibrated code does not yet move
+  with corner, die or coupling.
+- ole opens 0.59 to 1.37 ns after sae, while pend's weak pull-up waits for the
+  last latch, which takes much of the fast range's access budget.
+- The fast-mode power at ff_1v98_0C is 0.644 mW. The specification's 0.6 mW is
+  held at tt_1v80_27C (0.486 mW), and the VPP share (0.12 mW at tt) comes from
+  the word lines and the iso level shifter and driver.
+- The model takes a differential inside three sigmas of the latch's noise as
+  wrong, so its first pass is never earlier than the transistors'. Its crosstalk
+  terms are not yet compared with the transistors' on a row of their own
+  (review findings RL-12 and RL-13, listed in signoff/pending).

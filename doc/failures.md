@@ -169,7 +169,7 @@ load that every code but 0 switches in, so code 1 lands after the latest 100 mV
 point at every corner (0.08 to 0.24 ns later in the control bench). Early codes
 then fail only through offset and crosstalk, which the mismatch run carries.
 They do not fail there either: in the core3 mismatch samples every sample
-also passed code 0. `make sense-lead` shows why. With the cell still attached,
+also passed code 0. The sense-lead sweep of that tree (sweeps/sense_lead.py, removed with that latch) shows why. With the cell still attached,
 its charge overrides a half-resolved latch, so an offset of 15 or 25 mV only
 decides a read when sae fires 0.71 ns or more before the 20 mV point at
 tt_1v80_27C, and never at ss_1v62_0C. That is before the clock edge that starts

@@ -35,7 +35,7 @@ The mismatch samples passed as well, which the next attempt explains.
 
 ## Attempt 2: how early must sae fire for the offset to win?
 
-`make sense-lead` (sweeps/sense_lead.py) reads a stored 0 on one column of the
+The sense-lead sweep (sweeps/sense_lead.py, in the tree up to 272f028) read a stored 0 on one column of the
 drawn pair's loads, with a voltage source of 15 or 25 mV in series with one
 latch nfet's gate so that the latch favours a 1. The word line starts at 5 ns
 through 200 Ohm, and sae fires from 0.6 ns before to 0.3 ns after that. The
@@ -87,3 +87,14 @@ latest 100 mV point. The signed bl_diff rows at the calibrated code (at least
 the read. The product's own concern, a latch flipped near its trip point by
 neighbours swinging the other way, cannot arise in this latch while the cell
 is attached, and that is recorded as finding RV-8 in doc/design_review.rst.
+
+## Resolved by the isolated latch
+
+The three attempts above were made on the latch that sat on its lines, and
+`make sense-lead` (sweeps/sense_lead.py, in the tree up to 272f028) was the study
+behind attempt 2. Both went with that latch. The revision isolates the latch at
+the cut, and its code 0 cuts 42 to 75 ps before a stored 0 starts to conduct
+(control_cut0_fast and control_cut0_slow). In the CI run of 69ce87a every read run
+at every corner, read_coupled, and all ten core3 mismatch samples fail code 0 and
+first pass at code 1 (failed_codes_fast, failed_codes_slow, failed_codes_coupled
+and failed_codes_mismatch, at least 1), so the item is no longer pending.
