@@ -20,15 +20,18 @@ LOADS = {
 }
 
 
-def deck_for(tmp_path, target, scale=1.0, loads=LOADS):
-    env = {
+def bench_env(tmp_path):
+    return {
         "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
         "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
         "SIGNOFF_DIR": str(tmp_path),
         "SIGNOFF_VDD": "1.8",
         "SIGNOFF_VPP": "3.3",
     }
-    return read_bench.build_deck(env, "fast", scale, 0, loads, target, noise_mv=0.8)
+
+
+def deck_for(tmp_path, target, scale=1.0, loads=LOADS):
+    return read_bench.build_deck(bench_env(tmp_path), "fast", scale, 0, loads, target, noise_mv=0.8)
 
 
 def bridge_outputs(deck):
@@ -139,15 +142,8 @@ def test_other_seed_other_noise():
 
 @pytest.mark.parametrize("noise", [None, 0.0, -1.0])
 def test_read_without_noise_fails(tmp_path, noise):
-    env = {
-        "SIGNOFF_HEADER": os.path.join(CASES, "core3_schematic.spice"),
-        "SIGNOFF_NETLIST": os.path.join(CASES, "core3_schematic.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_VPP": "3.3",
-    }
     with pytest.raises(read_bench.BenchError):
-        read_bench.build_deck(env, "fast", 1.0, 0, LOADS, "macro", noise_mv=noise)
+        read_bench.build_deck(bench_env(tmp_path), "fast", 1.0, 0, LOADS, "macro", noise_mv=noise)
 
 
 def test_fast_last_code_comes_from_the_logic():

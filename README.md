@@ -9,12 +9,17 @@ capacitor, and the word lines are driven to a separate VPP of 3.3 to 3.6 V.
 The design is built around crosstalk read faults. A latch that fires while its
 neighbours swing the other way can be flipped near its metastable point, and since
 the read is destructive and writes back at once, a wrong read is a permanent
-error. We therefore do not fix the sense timing. Sense enable comes from a
-current-starved delay line with a 4-bit trim, and at start-up a calibration
-search writes a pattern set in which every three adjacent pairs see all eight
-data states, then steps the trim up from `start_code` until every row reads
-back correctly, and adds one guard step. The chosen timing covers the worst
-neighbour pattern of this die, whichever bit-lines are physical neighbours.
+error. We therefore do not fix the sense timing. Each pair's latch sits on its
+own nodes behind two 5 V isolation devices, and a current-starved delay line
+with a 4-bit trim sets the instant at which they cut the latch from its lines.
+The latch then decides on the differential its lines held at that instant,
+including what the neighbours' charge sharing took from it. At start-up a
+calibration search writes a pattern set in which every three adjacent pairs see
+all eight data states, then steps the trim up from `start_code` until every row
+reads back correctly, and adds one guard step. Code 0 cuts before any cell
+conducts, so the search rejects early codes on the latch's own offset and noise,
+and the chosen timing covers the worst neighbour pattern of this die, whichever
+bit-lines are physical neighbours.
 
 ## Block diagram
 
@@ -24,14 +29,15 @@ neighbour pattern of this die, whichever bit-lines are physical neighbours.
  clk, rst_n, mode --->| logic (SV)   |<----------+ q[7:0]   |
  start_code --------->| + input mux  |           |          v
  ready, cal_code <----+--------------+   +-------+--------------------------------------+
- cal_fail                                | control: input latches, pre,                 |
-                                         |   wl_en, dwl, wde, sae, sae_b, output enable |
+ cal_fail                                | control: input latches, pre, wl_en, dwl, wde,|
+                                         |   iso (VPP), sae, sae_b, output enable       |
                                 VPP ---> | word-line drivers x16 + 2 dummy -> wl (VPP)  |
                                          | cell array 16 x 8 pairs, folded, ref. cells  |
                               VHALF ---> | precharge, equalize, write driver x8         |
-                                         | sense amplifiers x8 <-- sae, sae_b           |
-                                         | delay line (fast, slow, trim[3:0]) -> sae    |
- dout[7:0] <-----------------------------| output latches and pin buffers -> q, dout   |
+                                         | isolation devices x16 <-- iso                |
+                                         | sense latches x8 on sl, slb <-- sae, sae_b   |
+                                         | delay line (fast, slow, trim[3:0]) -> iso    |
+ dout[7:0] <-----------------------------| output latches on sl, slb -> q, dout        |
                                          +----------------------------------------------+
 ```
 
@@ -42,93 +48,101 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit 64f77da (`.ci/run` on a
+The figures below were printed by the CI run of commit 69ce87a (`.ci/run` on a
 clean clone, both sign-off configurations). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
-middle pair's Cc, Cd, line capacitance and wire resistance from the extracted
-core3 that signoff hands it, and the ten mismatch samples simulate the extracted
-core3 itself. core3's own rows are extracted. Each read run first runs the
-model's block simulations and its search from code 0 at its corner, and starts
-its own search three codes below the model's choice (model code and start
-below).
+middle pair's Cc, Cd and line capacitance from the extracted core3 that signoff
+hands it, and each line's resistance from its drawn length, and the ten
+mismatch samples simulate the extracted core3 itself. core3's own rows are
+extracted. Each read run first runs the model's block simulations and its search
+from code 0 at its corner, and starts its own search three codes below the
+model's choice, clamped at 0. Each latch carries a seeded noise step at the cut,
+sized from the latch_noise bench's estimate at the corner (0.94 to 1.12 mV rms).
+The CPU column is ngspice's analysis time of the run, with eight runs sharing
+eight cores.
 
-| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | model code | start | cal_code | failed_codes |
-|---|---|---|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 179 | 2.02 | 0.328 | 1 | 0 | 1 | 0 |
-| read_fast, ss_1v62_0C | 0 | 0 | 194 | 2.85 | 0.266 | 1 | 0 | 1 | 0 |
-| read_fast, ff_1v98_0C | 0 | 0 | 191 | 1.52 | 0.413 | 1 | 0 | 1 | 0 |
-| read_fast, sf_1v62_85C | 0 | 0 | 184 | 2.51 | 0.286 | 1 | 0 | 1 | 0 |
-| read_fast, fs_1v98_0C | 0 | 0 | 141 | 1.65 | 0.393 | 1 | 0 | 1 | 0 |
-| read_slow, tt_1v80_27C | 0 |  | 209 | 2.26 | 0.192 | 1 | 0 | 1 | 0 |
-| read_slow, ss_1v62_0C | 0 |  | 218 | 3.09 | 0.152 | 1 | 0 | 1 | 0 |
-| read_slow, ff_1v98_0C | 0 |  | 206 | 1.79 | 0.248 | 1 | 0 | 1 | 0 |
-| read_slow, sf_1v62_85C | 0 |  | 194 | 2.83 | 0.165 | 1 | 0 | 1 | 0 |
-| read_slow, fs_1v98_0C | 0 |  | 200 | 1.87 | 0.232 | 1 | 0 | 1 | 0 |
-| read_coupled (Cc and Cd x1.5), ss_1v62_0C | 0 |  | 184 | 2.85 | 0.268 | 1 | 0 | 1 | 0 |
+| Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | model code | start | first pass | cal_code | failed_codes | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| read_fast, tt_1v80_27C | 0 | 0 | 227 | 2.89 | 0.486 | 2 | 0 | 1 | 2 | 1 | 16.1 min |
+| read_fast, ss_1v62_0C | 0 | 0 | 235 | 4.26 | 0.403 | 2 | 0 | 1 | 2 | 1 | 17.3 min |
+| read_fast, ff_1v98_0C | 0 | 0 | 235 | 2.22 | 0.644 | 2 | 0 | 1 | 2 | 1 | 16.6 min |
+| read_fast, sf_1v62_85C | 0 | 0 | 216 | 3.52 | 0.436 | 2 | 0 | 1 | 2 | 1 | 16.0 min |
+| read_fast, fs_1v98_0C | 0 | 0 | 186 | 2.42 | 0.594 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
+| read_slow, tt_1v80_27C | 0 |  | 247 | 3.69 | 0.309 | 2 | 0 | 1 | 2 | 1 | 14.2 min |
+| read_slow, ss_1v62_0C | 0 |  | 249 | 5.04 | 0.257 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
+| read_slow, ff_1v98_0C | 0 |  | 241 | 3.04 | 0.428 | 2 | 0 | 1 | 2 | 1 | 15.0 min |
+| read_slow, sf_1v62_85C | 0 |  | 221 | 4.45 | 0.279 | 2 | 0 | 1 | 2 | 1 | 14.8 min |
+| read_slow, fs_1v98_0C | 0 |  | 227 | 3.13 | 0.378 | 2 | 0 | 1 | 2 | 1 | 14.9 min |
+| read_coupled, ss_1v62_0C | 0 | | 225 | 4.25 | 0.399 | 2 | 0 | 1 | 2 | 1 | 15.0 min |
+| read_fast_last, ss_1v62_0C | 0 | | 235 | 5.75 | 0.406 |  | 3 | 3 | 4 | 0 | 14.7 min |
+
+| core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | model code | start | first pass | cal_code | failed_codes | CPU |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0 | 199 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
+| 2 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
+| 3 | 0 | 190 | 2 | 0 | 1 | 2 | 1 | 10.9 min |
+| 4 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 10.8 min |
+| 5 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 10.8 min |
+| 6 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 9.5 min |
+| 7 | 0 | 203 | 2 | 0 | 1 | 2 | 1 | 9.6 min |
+| 8 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 9.5 min |
+| 9 | 0 | 198 | 2 | 0 | 1 | 2 | 1 | 9.6 min |
+| 10 | 0 | 193 | 2 | 0 | 1 | 2 | 1 | 9.4 min |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
-(slow), and at most 0.6 mW in fast mode at tt_1v80_27C. Every run passed its
-search at code 0 and calibrated to code 1, and the model chose code 1 at every
-corner, so every search started at code 0 and failed_codes is 0, not the 2 that
-a start three below a right choice would give. Code 0 fires before the pair holds
-20 mV at every corner, but the latch sits on the lines with the cell attached,
-and the cell's charge overrides a latch that has only started to resolve. An
-offset decides a read only when sae fires 0.71 ns or more before the 20 mV
-point, before the access starts, so the search rejects no code
-(trim_range_start in signoff/pending, three attempts in
-doc/attempts/trim_range_start.md). The larger first step keeps the
-differential at code 1 above 100 mV, with the least margin at fs_1v98_0C
-(141 mV), where the slow access device leaves a stored 1 the smallest signal.
-
-| core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | model code | start | cal_code | failed_codes |
-|---|---|---|---|---|---|---|
-| 1 | 0 | 193 | 1 | 0 | 1 | 0 |
-| 2 | 0 | 188 | 1 | 0 | 1 | 0 |
-| 3 | 0 | 190 | 1 | 0 | 1 | 0 |
-| 4 | 0 | 186 | 1 | 0 | 1 | 0 |
-| 5 | 0 | 192 | 1 | 0 | 1 | 0 |
-| 6 | 0 | 189 | 1 | 0 | 1 | 0 |
-| 7 | 0 | 210 | 1 | 0 | 1 | 0 |
-| 8 | 0 | 185 | 1 | 0 | 1 | 0 |
-| 9 | 0 | 187 | 1 | 0 | 1 | 0 |
-| 10 | 0 | 201 | 1 | 0 | 1 | 0 |
+(slow), at most 0.6 mW in fast mode at tt_1v80_27C, and at least one rejected
+code in every run and sample. Code 0 cuts before the selected cell conducts, so
+every run and every sample fails it on the latch's offset and noise, passes
+first at code 1 and keeps code 2. The model keeps code 2 at every corner as
+well, so its first pass is the transistors' and the search starts at 0.
+read_fast_last starts one below the fast range's last usable code at
+ss_1v62_0C, so it keeps code 4 and shows the access there, the longest that a
+fast part can have.
 
 | Other figure | Value | Limit | Run |
 |---|---|---|---|
-| Latch offset sigma, 30 samples | 7.69 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
-| Latch input noise with kT/C of both lines, rms (an estimate from .noise) | 699 uV (sf_1v62_85C) worst | at most 3000 uV | latch_noise, schematic |
-| Model's sense time against core3's | 5.9 % (ff_1v98_0C) worst | at most 15% | model, model against extracted core3 |
-| Retention at 85 C, one aged cell read at the calibrated code, worst pattern | 0.122 to 7.387 ms | at least 1 ms (stretch) | retention, every process corner at 85 C, schematic and model |
-| Fast trim step, least | 0.236 ns (tt_1v80_27C) | at least 0.16 ns | delay_line, schematic |
-| Drift of the sense point against the calibrated code, 0 to 85 C with VDD and VPP over their ranges | 0.64 steps (sf_1v62_85C) | at most 1 step | drift, schematic |
-| Code 0's sae before the pair holds 20 mV, fast range | 0.056 ns (ff_1v98_0C) least | at least 0 | control, schematic |
+| Latch offset sigma, 30 samples, with the isolation devices' injection | 4.9 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
+| Latch regeneration time constant | 57 ps (ss_1v62_0C) worst | at most 60 ps | latch_offset, schematic |
+| Latch input noise with kT/C of both latch nodes, rms (an estimate from .noise) | 1115 uV (sf_1v62_85C) worst | at most 3000 uV | latch_noise, schematic |
+| Model's sense time against core3's, from the transistors' differential at sae | 9.8 % (ff_1v98_0C) worst | at most 15% | model, model against extracted core3 |
+| Retention at 85 C, one aged cell read at the calibrated code, worst pattern | RET_RANGE | at least 1 ms (stretch) | retention, every process corner at 85 C, schematic and model |
+| Code 0's cut before a stored 0 conducts, fast / slow | 42 / 43 ps (sf_1v62_85C) least | at least 0 | control, schematic |
+| Pair differential one step after it first holds 2 mV, fast / slow | 103 / 158 mV (fs_1v98_0C) least | at least 100 mV | control, schematic |
+| Least fast trim step | 0.456 ns (ff_1v98_0C) | at least 0.16 ns | delay_line, schematic |
+| Wrong reads after drift, calibrated at one end of temperature, VDD and VPP and read at the other with 36 mV against the data | 0 | 0 | drift, schematic |
+| Writes lost over a resolved latch / decisions reversed at reconnect | 0 / 0 | 0 / 0 | column, schematic |
+| Low latch node when pend rises | 14.4 % of VDD (sf_1v62_85C) worst | at most 20% | column, schematic |
 | Idle current, clock stopped / running | 37.4 / 49.5 uA (ff_1v98_0C) | at most 55 / 70 uA | idle, schematic |
-| Output receiver current with the lines at VHALF | 0.09 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
-| Highest word line while VDD and VPP ramp, either order | 0.196 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
-| core3 bit-line differential at sense enable 1 ns after the word line | 164 mV (sf_1v62_85C) least | at least 100 mV | core3_sense, extracted |
-| core3 latch lean with no signal | 0.91 to 5.09 mV | within 10 mV | core3_sense, extracted |
-| core3 sae to half-rail differential, slowest | 1.14 ns | at most 1.3 ns | core3_sense, extracted |
+| Output receiver current with the latch nodes at VHALF | 0.09 nA (sf_1v62_85C) | at most 10 nA | out_latch, schematic |
+| Highest word line while VDD and VPP ramp, either order | 0.174 V (ss_1v62_0C) | at most 0.3 V | power_up, schematic |
+| core3 bit-line differential at sense enable 1 ns after the word line | 109 mV (fs_1v98_0C) least | at least 100 mV | core3_sense, extracted |
+| core3 latch lean with no signal | -2.1 to -4.1 mV | within 10 mV | core3_sense, extracted |
+| core3 sae to half-rail differential on sl, slb, slowest | 0.306 ns (ss_1v62_0C) | at most 1.3 ns | core3_sense, extracted |
 | Failed checks of the logic bench / unknown output bits after reset | 0 / 0 | 0 / 0 | logic, model, Icarus |
-| Route violations, worst setup / hold slack of the routed logic, 5% derate | 0, 0.112 / 0.172 ns | 0, at least 0 | flow, stock OpenROAD flow on sky130hd |
+| Route violations, worst setup / hold slack of the routed logic, 5% derate | 0, 0.139 / 0.173 ns | 0, at least 0 | flow, stock OpenROAD flow on sky130hd |
 
 In that run both configurations, signoff/ormsense.toml and signoff/core3.toml,
-ended SIGNOFF PASS; the stretch row retention is printed and gates nothing.
-signoff/pending lists what is not met: the trim that rejects no code, the
-retention stretch and the CI's CPU.
-doc/crossed_corners.md has each block's shortest bench at four crossed corners.
+ended VERDICT_TEXT; the stretch row retention is printed and gates nothing.
+signoff/pending lists what is not met or not built: the CI's CPU, and the
+review findings that belong to the compact redraw, the model's time integration
+and the logic bench's new cases. doc/crossed_corners.md has each block's
+shortest bench at four crossed corners, run on the landed design (tree of
+64f77da) and not again since.
 
 ![read_fast at tt_1v80_27C](doc/plots/read_fast_tt_1v80_27C.png)
 
 The plot is generated by `python3 -m ormsense.plot_read` from the read_fast run
-at tt_1v80_27C of that CI run. The top panel shows the search ending at code 1
-with ready, the others two verify reads (rows 15 then 0, words 0xFF and 0x00)
-with their word lines, sae, bit-lines and dout0.
+at tt_1v80_27C of that CI run. The top panel shows the search failing code 0,
+passing code 1 and keeping code 2 with ready, the others two verify reads (rows
+15 then 0, words 0xFF and 0x00) with their word lines, iso, sae, bit-lines and
+latch nodes, and dout0. The latch resolves on sl and slb while the lines hold
+their signal, and restores the lines once iso rises.
 
 ![core3 as drawn](doc/plots/core3.png)
 
 core3 as drawn by layout/core3.tcl, plotted by `klayout -zz -r
 layout/plot_core3.py`: the 48 cells and six reference cells on the left, then
-precharge, write drivers and the three latches.
+precharge, write drivers, the isolation devices and the three latches.
 
 ## Setting up
 
@@ -143,12 +157,15 @@ OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and
 `make check` is what `.ci/run` calls. Both install the Python packages in
 requirements.txt (numpy, matplotlib, pytest) first, and both draw core3 from
 layout/core3.tcl into build/layout/. `make main` prints the figures of the read
-and writes build/main/read_fast_tt_1v80_27C.png. Three longer sweeps run outside
+and writes build/main/read_fast_tt_1v80_27C.png. Four longer runs stay outside
 CI and their results are recorded: `make crossed` runs each block's shortest
 bench at the crossed corners of sweeps/crossed.toml (doc/crossed_corners.md),
 `make bitline-study` compares folded, twisted and open bit-lines on the model at
-every corner, and `make retention-temperature` runs the retention bench at
-tt_1v80_27C from 0 to 85 C (both in doc/datasheet.md).
+every corner, `make retention-temperature` runs the retention bench at
+tt_1v80_27C from 0 to 85 C (both in doc/datasheet.md), and `make code0-noise`
+reads the pattern set at code 0 with and without the latch's noise
+(doc/failures.md). The first three were last run on the landed design, whose
+latch sat on the lines, and their records say so.
 
 The project needs `signoff`, the sign-off command installed on these machines.
 It runs the benches at every corner, holds each figure to the specification and
