@@ -105,7 +105,7 @@ fast part can have.
 | Latch regeneration time constant | 57 ps (ss_1v62_0C) worst | at most 60 ps | latch_offset, schematic |
 | Latch input noise with kT/C of both latch nodes, rms (an estimate from .noise) | 1115 uV (sf_1v62_85C) worst | at most 3000 uV | latch_noise, schematic |
 | Model's sense time against core3's, from the transistors' differential at sae | 9.8 % (ff_1v98_0C) worst | at most 15% | model, model against extracted core3 |
-| Retention at 85 C, one aged cell read at the calibrated code, worst pattern | RET_RANGE | at least 1 ms (stretch) | retention, every process corner at 85 C, schematic and model |
+| Retention at 85 C, one aged cell read at the calibrated code, worst pattern | 1.49 ms (sf_1v62_85C) least, 12.6 ms most | at least 1 ms (stretch) | retention, every process corner at 85 C, schematic and model |
 | Code 0's cut before a stored 0 conducts, fast / slow | 42 / 43 ps (sf_1v62_85C) least | at least 0 | control, schematic |
 | Pair differential one step after it first holds 2 mV, fast / slow | 103 / 158 mV (fs_1v98_0C) least | at least 100 mV | control, schematic |
 | Least fast trim step | 0.456 ns (ff_1v98_0C) | at least 0.16 ns | delay_line, schematic |

@@ -53,6 +53,22 @@ isolation devices. When `clk` falls the word line closes first, `sae` is held
 until the word line is below the cell's threshold, and then the lines and the
 latch nodes are equalized to VHALF.
 
+![Read access of row 0, fast mode, tt_1v80_27C](plots/access_tt_1v80_27C.png)
+
+The diagram is one verify read of row 0 after a read of row 15 (words 0x00 and
+0xFF), from the read_fast run at tt_1v80_27C of the CI run of 69ce87a
+(schematic with the drawn core3's extracted line loads), plotted by
+`python3 -m ormsense.plot_access`. Times are from the rising `clk` edge. The
+lines hold their shared signal from the cut until `iso` rises about 1.5 ns
+later, and only then does the latch restore them.
+
+| Event, fast mode, tt_1v80_27C, code 2 | Time from clk |
+|---|---|
+| wl_en rises | 0.16 ns |
+| Word line 0 at VPP/2 | 0.52 ns |
+| sae at VDD/2 | 1.79 ns |
+| dout0 at VDD/2 | 2.79 ns |
+
 A write is the same cycle with the write driver on from the latched `din`, so
 the lines are at the rails before the word line opens. In a write `iso` stays
 high and `sae` fires at the delay line's output, and the write driver flips a
@@ -211,7 +227,7 @@ README gives every read run.
 | Latch offset sigma, 30 samples | 4.9 mV | | 12 mV | latch_offset, schematic |
 | Latch regeneration time constant | 44 ps | 57 ps (ss_1v62_0C) | 60 ps | latch_offset, schematic |
 | Model's sense time against core3 | 5.1% | 9.8% (ff_1v98_0C) | 15% | model bench, model and extracted |
-| Retention at 85 C, read at the calibrated code | RET_TT | RET_WORST | 1 ms (stretch) | retention, schematic and model |
+| Retention at 85 C, read at the calibrated code | 6.49 ms | 1.49 ms (sf_1v62_85C) | 1 ms (stretch) | retention, schematic and model |
 | core3 differential at sae 1 ns after the word line | 141 mV | 109 mV (fs_1v98_0C) | 100 mV | core3_sense, extracted |
 
 | Timing, fast mode, control bench | tt_1v80_27C | ss_1v62_0C | ff_1v98_0C |
@@ -276,27 +292,38 @@ logic's clock after `ready` is the first cut if a system budget needs it.
 retention_ms is the longest hold after which one cell, aged among fresh
 neighbours in the pattern set, still reads correctly at the model's calibrated
 code in both modes, with three sigmas of the specification's 12 mV offset limit
-(36 mV) held against it. The retention deck gives the decay of a stored high and
-a stored low node while each line sits at the rail opposite to its cell half of
-every cycle, as reads and writes of other rows leave it, and the model finds the
-lowest high level and the highest low level that still read.
+(36 mV) held against it. Each cell is first written through the write driver and
+then read, so the latch's restore through the isolation devices sets the level
+it starts from (retention_write deck). The retention deck then gives the decay of
+the stored high and low nodes while each line sits at the rail opposite to its
+cell half of every cycle, as reads and writes of other rows leave it, and the
+model finds the lowest high level and the highest low level that still read.
+The access device of L 1 um leaks about 22 pA at Vgs = 0.
 
-| Corner, 85 C | Read at the calibrated code | Shared signal above 100 mV |
-|---|---|---|
-| tt_1v80_27C | 0.978 ms | 0.927 ms |
-| ss_1v62_0C | 3.12 ms | 2.94 ms |
-| ff_1v98_0C | 0.306 ms | 0.283 ms |
-| sf_1v62_85C | 0.122 ms | 0.106 ms |
-| fs_1v98_0C | 7.39 ms | 7.48 ms |
+| Corner, 85 C | Restored high / low | Read at the calibrated code | Shared signal above 100 mV |
+|---|---|---|---|
+| tt_1v80_27C | 1.70 / -0.07 V | 6.49 ms | 6.39 ms |
+| ss_1v62_0C | 1.54 / -0.06 V | 7.98 ms | 7.81 ms |
+| ff_1v98_0C | 1.91 / -0.09 V | 3.60 ms | 3.09 ms |
+| sf_1v62_85C | 1.57 / -0.08 V | 1.49 ms | 1.27 ms |
+| fs_1v98_0C | 1.72 / -0.07 V | 12.6 ms | 12.4 ms |
 
-![Retention against temperature](plots/retention_temperature.png)
+Figures from the retention bench in the CI run of 69ce87a (schematic cell, read
+by the model with parameters from the extracted core3). The stretch target of
+1 ms at 85 C is met at every corner, with the least at sf_1v62_85C, where the
+fast nfet leaks most and the stored 1 is lowest. The low level starts a little
+below ground, because the latch's restore pulls the line there through the
+isolation device as iso swings back up.
 
-The plot is from `make retention-temperature` (tt_1v80_27C at 0, 27, 55 and
-85 C, schematic and model) on the tree of aa4ef40. Retention falls by about
-three times every 28 C. The stretch target of 1 ms at 85 C is met at ss_1v62_0C
-and fs_1v98_0C, where the nfet is slow, and missed at the other corners, down to
-0.12 ms at sf_1v62_85C, where the fast nfet leaks most. A refresh must reach
-every row within the figure of the hottest corner the part sees.
+Every row must be read or written at least once every 0.5 ms at temperatures up
+to 85 C, which leaves three times the worst corner's retention. The user's port
+does this, for example by reading one row every 31 us in turn. At 50 MHz that is
+one access in 1,560 cycles, 0.06% of the port, and at about 10 pJ a read
+(0.486 mW at a read every 20 ns, tt_1v80_27C) it costs about 0.3 uW.
+
+`make retention-temperature` was last run on the landed cell (L 0.5 um, tree of
+aa4ef40), where retention fell about three times every 28 C, and has not been run
+on the L 1 um cell.
 
 ## Noise
 
@@ -352,11 +379,6 @@ calibrated without it, with the 36 mV offset allowance.
 On the landed design twisting doubled the coupling margin of the drawn array,
 while open lines failed at 2 to 3 times the extracted coupling, which is why the
 drawn array is folded.
-
-The plots of the least differential against the trim code, of the trim codes
-over the corners and of the access against VDD in doc/plots were made on the
-landed design (the CI run of 64f77da) and are kept as its record. They have not
-been made again for the isolated latch.
 
 ## Drawn core
 
