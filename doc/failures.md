@@ -409,6 +409,64 @@ receiver a little more. The node is now measured on the extracted core3 with the
 receivers on it (25.6 fF plus 9.1 fF to its partner), and the model is within
 11% at tt.
 
+## Control and delay line of the isolated latch
+
+**Conduction seen before the threshold.** A current meter on a replica cell on
+the switching word line read the gate-overlap displacement current, about 1 uA,
+so conduction appeared early. The control bench's threshold fixtures now take
+their gates from one ramp that lasts the whole run (about 1 nA), and the word
+line and iso are compared with the threshold voltage found that way.
+
+**iso's fall held up by its pull-up.** The level shifter's slow edge released
+the pull-up after dl_out at ss, so the cut came 0.3 ns after dl_out. The release
+now starts at wl_en, through a VPP inverter driven from the shifter's fast
+falling node, and a weak keeper holds iso until the cut.
+
+**Slow cut request.** A three-high stack on cut_n and a heavy load on dl_out cost
+about 0.1 ns. The stack is two high, with dl_out next to the output.
+
+**Code 0 after conduction.** The code-0 cut first came 0.3 ns late at ss. A larger
+tail capacitor for the ramp's charge share fixed it, and squeezed the step from
+code 0 to code 1 to 0.058 ns at fs, so codes 1 to 15 carry cx at half a unit.
+
+**Lift short at fs.** One fast step of 0.34 ns lifted a first pass at 2 mV only
+to 75 mV at fs_1v98_0C. The trim units went from L 2.2 to L 4.2 um.
+
+**Signal reads past clk.** With the longer step, code 15 reached 9.2 ns at ss and
+the control bench's cut landed after clk fell. Its signal reads use code 7, the
+drift bench's code 8.
+
+**Static current read mid-discharge.** The delay_line bench caught slow code 15's
+ramp still discharging, so its input pulse was lengthened.
+
+**ngspice control-language traps.** `all` is reserved and cannot name a vector,
+and `if $end = cold` does not compare strings. The benches keep each tran's
+results in vectors of the const plot.
+
+## Integration of the isolated latch
+
+**Model's reads late by 50 ns.** With the cut before any signal, the model's
+differential at the cut was exactly zero, its sense time the 50 ns limit, and
+its q changed long after the logic had compared it, so the logic bench's search
+saw stale words. A latch with less than its noise at the cut now starts from the
+noise.
+
+**Delay deck pulses too short.** The model's delay deck gave each fast code
+0.45 ns more pulse a code, and the longer steps outran it at ss and sf. The
+pulses are now 0.9 ns (fast) and 1.6 ns (slow) longer a code.
+
+**Model 50% fast at sf.** The latch deck started its regenerating pairs at VHALF,
+while in the macro the isolation devices' charge pulls both nodes down about
+150 mV at the cut. Cutting the deck's pairs from their lines before sae, as a
+read does, and starting them from the column's shares brought the model within
+10% at every corner.
+
+**Fast range past 6 ns.** With the fast range cut at code 5, read_fast_last at
+ss_1v62_0C read in 6.39 ns. The range now ends at code 4 (5.75 ns).
+
+**Retention write deck stopped.** Its measure of the supply found no vector,
+because the deck saved only the cell nodes. It now saves v(vdd).
+
 ## Drawn core3 with isolated latches
 
 **Latch pfet pads against the switch pads.** The low-threshold pfet's L 0.35
