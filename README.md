@@ -64,30 +64,30 @@ eight cores.
 | Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | model code | start | first pass | cal_code | failed_codes | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | read_fast, tt_1v80_27C | 0 | 0 | 227 | 2.89 | 0.486 | 2 | 0 | 1 | 2 | 1 | 16.1 min |
-| read_fast, ss_1v62_0C | 0 | 0 | 235 | 4.26 | 0.403 | 2 | 0 | 1 | 2 | 1 | 17.3 min |
-| read_fast, ff_1v98_0C | 0 | 0 | 235 | 2.22 | 0.644 | 2 | 0 | 1 | 2 | 1 | 16.6 min |
-| read_fast, sf_1v62_85C | 0 | 0 | 216 | 3.52 | 0.436 | 2 | 0 | 1 | 2 | 1 | 16.0 min |
-| read_fast, fs_1v98_0C | 0 | 0 | 186 | 2.42 | 0.594 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
-| read_slow, tt_1v80_27C | 0 |  | 247 | 3.69 | 0.309 | 2 | 0 | 1 | 2 | 1 | 14.2 min |
-| read_slow, ss_1v62_0C | 0 |  | 249 | 5.04 | 0.257 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
-| read_slow, ff_1v98_0C | 0 |  | 241 | 3.04 | 0.428 | 2 | 0 | 1 | 2 | 1 | 15.0 min |
-| read_slow, sf_1v62_85C | 0 |  | 221 | 4.45 | 0.279 | 2 | 0 | 1 | 2 | 1 | 14.8 min |
-| read_slow, fs_1v98_0C | 0 |  | 227 | 3.13 | 0.378 | 2 | 0 | 1 | 2 | 1 | 14.9 min |
-| read_coupled, ss_1v62_0C | 0 | | 225 | 4.25 | 0.399 | 2 | 0 | 1 | 2 | 1 | 15.0 min |
-| read_fast_last, ss_1v62_0C | 0 | | 235 | 5.75 | 0.406 |  | 3 | 3 | 4 | 0 | 14.7 min |
+| read_fast, ss_1v62_0C | 0 | 0 | 235 | 4.26 | 0.403 | 2 | 0 | 1 | 2 | 1 | 17.7 min |
+| read_fast, ff_1v98_0C | 0 | 0 | 235 | 2.22 | 0.644 | 2 | 0 | 1 | 2 | 1 | 16.5 min |
+| read_fast, sf_1v62_85C | 0 | 0 | 216 | 3.52 | 0.436 | 2 | 0 | 1 | 2 | 1 | 16.4 min |
+| read_fast, fs_1v98_0C | 0 | 0 | 186 | 2.42 | 0.594 | 2 | 0 | 1 | 2 | 1 | 15.7 min |
+| read_slow, tt_1v80_27C | 0 |  | 247 | 3.69 | 0.309 | 2 | 0 | 1 | 2 | 1 | 13.6 min |
+| read_slow, ss_1v62_0C | 0 |  | 249 | 5.04 | 0.257 | 2 | 0 | 1 | 2 | 1 | 16.0 min |
+| read_slow, ff_1v98_0C | 0 |  | 241 | 3.04 | 0.428 | 2 | 0 | 1 | 2 | 1 | 15.4 min |
+| read_slow, sf_1v62_85C | 0 |  | 221 | 4.45 | 0.279 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
+| read_slow, fs_1v98_0C | 0 |  | 227 | 3.13 | 0.378 | 2 | 0 | 1 | 2 | 1 | 15.2 min |
+| read_coupled, ss_1v62_0C | 0 | | 225 | 4.25 | 0.399 | 2 | 0 | 1 | 2 | 1 | 15.4 min |
+| read_fast_last, ss_1v62_0C | 0 | | 235 | 5.75 | 0.406 |  | 3 | 3 | 4 | 0 | 12.3 min |
 
 | core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | model code | start | first pass | cal_code | failed_codes | CPU |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 199 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
-| 2 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
-| 3 | 0 | 190 | 2 | 0 | 1 | 2 | 1 | 10.9 min |
-| 4 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 10.8 min |
-| 5 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 10.8 min |
-| 6 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 9.5 min |
-| 7 | 0 | 203 | 2 | 0 | 1 | 2 | 1 | 9.6 min |
-| 8 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 9.5 min |
-| 9 | 0 | 198 | 2 | 0 | 1 | 2 | 1 | 9.6 min |
-| 10 | 0 | 193 | 2 | 0 | 1 | 2 | 1 | 9.4 min |
+| 1 | 0 | 199 | 2 | 0 | 1 | 2 | 1 | 11.5 min |
+| 2 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 11.5 min |
+| 3 | 0 | 190 | 2 | 0 | 1 | 2 | 1 | 11.2 min |
+| 4 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
+| 5 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 10.5 min |
+| 6 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 9.2 min |
+| 7 | 0 | 203 | 2 | 0 | 1 | 2 | 1 | 9.2 min |
+| 8 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 8.8 min |
+| 9 | 0 | 198 | 2 | 0 | 1 | 2 | 1 | 9.3 min |
+| 10 | 0 | 193 | 2 | 0 | 1 | 2 | 1 | 9.1 min |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), at most 0.6 mW in fast mode at tt_1v80_27C, and at least one rejected
@@ -122,7 +122,7 @@ fast part can have.
 | Route violations, worst setup / hold slack of the routed logic, 5% derate | 0, 0.139 / 0.173 ns | 0, at least 0 | flow, stock OpenROAD flow on sky130hd |
 
 In that run both configurations, signoff/ormsense.toml and signoff/core3.toml,
-ended VERDICT_TEXT; the stretch row retention is printed and gates nothing.
+ended SIGNOFF PASS; the stretch row retention is printed and gates nothing.
 signoff/pending lists what is not met or not built: the CI's CPU, and the
 review findings that belong to the compact redraw, the model's time integration
 and the logic bench's new cases. doc/crossed_corners.md has each block's
@@ -176,76 +176,38 @@ means that all that failed is listed in signoff/pending.
 
 CI may run on a machine with 2 cores and has 120 minutes, so the whole
 `.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
-64f77da took 242.6 CPU minutes on 8 cores (user 14,411 s plus system 143 s,
-34 minutes of wall time) with the machine to itself, measured by
-`/usr/bin/time` around `bash .ci/run`; `.ci/run` also prints its own `times`
-at the end. The last CI run, of 4998d59 (the same circuits, with the model's
-block decks sharing one helper), took 261.1 CPU minutes (user 15,522 s plus
-system 144 s, 36 minutes) with nothing else of ours on the machine, so the same
-tree moves by about 8% from run to run. The run of 04684a4, the same tree but
-for the output latch, took 261 CPU minutes while two other jobs shared the
-machine. The run is over the budget by 43 to 61 minutes,
-and stays listed as ci_cpu in signoff/pending (four attempts in
-doc/attempts/ci_cpu.md).
+69ce87a took 397.9 CPU minutes on 8 cores (user 23,670 s plus system 206 s, 68 minutes of wall time),
+measured by `/usr/bin/time` around `bash .ci/run` on a clean clone with an empty
+HOME; `.ci/run` also prints its own `times` at the end. That is over the budget,
+and stays listed as ci_cpu in signoff/pending (five attempts in
+doc/attempts/ci_cpu.md). On a two-core machine the run would take about three
+hours, over CI's 120 minutes.
 
-| Bench | Runs | CPU a run | CPU in all | Budget |
-|---|---|---|---|---|
-| read_fast | 5 | 7.5 to 8.5 min | 39 min | 33 min |
-| read_slow | 5 | 6.8 to 7.2 min | 35 min | 30 min |
-| read_coupled | 1 | 6.8 min | 7 min | 6 min |
-| core_mismatch | 10 | 7.7 to 8.4 min | 80 min | 65 min |
-| The model's block simulations and search in each read run | 21 | 0.2 to 0.3 min | 5 min | 4 min |
-| model | 5 | 0.4 to 0.5 min | 2 min | 2 min |
-| retention (the deck and the model) | 5 | 1.6 min | 8 min | 6 min |
-| latch_noise | 5 | under 0.1 min | 0.5 min | 0.5 min |
-| logic | 1 | 0.05 min | 0.1 min | 0.5 min |
-| flow | 1 | 4.7 to 5.4 min | 5 min | 5 min |
-| control | 5 | 1.8 min | 9 min | 7 min |
-| delay_line | 5 | 1.6 min | 8 min | 6 min |
-| drift | 5 | 1.1 min | 5 min | 4 min |
-| wordline | 5 | 1.3 min | 6 min | 5 min |
-| column | 5 | 1.0 min | 5 min | 4 min |
-| idle | 5 | 0.6 min | 3 min | 2 min |
-| power_up | 5 | 0.6 min | 3 min | 2 min |
-| out_latch | 5 | 0.2 min | 1 min | 1 min |
-| core3_sense | 5 | 2.4 min | 12 min | 10 min |
-| latch_offset (30 samples), the three faults (column, latch_offset and logic at their corners), the layout, its checks and the unit tests | | not timed apart | | 7 min |
-| Whole .ci/run | | | 242.6 min | 200 min |
+The isolated latch regenerates in about 0.2 ns on its own node, and ngspice
+takes fine steps around every sense point: one read run is now 15,900 to
+17,000 time points and 14 to 18 minutes of analysis with eight runs sharing the
+machine, against about 8 minutes for the latch on the lines. Three of every four CPU
+minutes are the 22 read runs and mismatch samples (287.6 minutes).
+
+| Bench | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| read_fast | 5 | 15.7 to 17.7 min | 82.5 min |
+| read_slow | 5 | 13.6 to 16.0 min | 76.1 min |
+| read_coupled | 1 | 15.4 min | 15.4 min |
+| read_fast_last | 1 | 12.3 min | 12.3 min |
+| core_mismatch | 10 | 8.8 to 11.5 min | 101.3 min |
+| Every other bench, the faults, the layout and its checks, the flow and the unit tests | | | 110.3 min |
+| Whole .ci/run | | | 397.9 min |
 
 The read runs' CPU is ngspice's analysis time from their logs in the CI run of
-64f77da, plus the model's block simulations and search that each run makes
-first (12 to 19 s, printed by the model bench as extraction_cpu_s). The model,
-logic and flow benches print their own CPU. The block decks print no timing, so
-their CPU is the user time of one `signoff sim` at tt_1v80_27C while designing,
-times their corners. The model's search from code 0 over the pattern set takes
-about 1 s of Icarus time in a run, against about 8 minutes for one transistor
-read run.
-
-A read run is 1,067 transistors in the macro and 114 in the bench's kit drivers
-and pin loads, against 1,711 and 152 in the first cut: the control (164
-transistors, was 614 in kit cells) and the output latches (14 a bit, was 46) are
-hand-written. A core_mismatch sample is 765. A run covers 10,700 to 12,900 time
-points over 67 to 69 cycles (reset, a two-cycle settle wait, the pattern write,
-one search pass and the 20 verify reads, with four user words in read_fast only).
-Each run sets one ngspice thread, the KLU solver and a 2 ns largest step. On one
-read run at tt the 2 ns step kept every figure within 0.1% of the 0.5 ns step
-and saved 6% of the iterations.
-
-The co-simulated logic is an XSPICE device, and ngspice then cuts trtol for the
-whole circuit from 7 to 1. Each read run sets it back to 2 (`set xtrtol=2`).
-Against 1, on the same circuit and the same machine, run by hand with the read
-bench while designing:
-
-| Run | bl_diff_mv | access_ns | power_mw | Time points | Analysis time |
-|---|---|---|---|---|---|
-| read_fast, ss_1v62_0C | -0.98% | +0.99% | +0.15% | 17,405 to 13,053 | 521 to 463 s |
-| read_fast, tt_1v80_27C | -0.08% | +1.08% | +0.16% | 16,568 to 12,467 | 566 to 445 s |
-| read_slow, ss_1v62_0C | -0.31% | +1.10% | 0.00% | 15,778 to 11,976 | 548 to 428 s |
-| core_mismatch sample 1 | -0.80% | | | 14,150 to 10,718 | 511 to 456 s |
-
-read_errors, user_errors and cal_code did not move. At 3 the access moved 2.3%
-and core3's bl_diff 2.5%, and at 7 the access moved 8%, so 2 is the loosest
-setting that keeps every figure within 2%.
+69ce87a, which includes neither the model's block simulations and search that
+each run makes first (about 20 s) nor Python. The rest is the whole run's CPU
+less the read runs'. A read run is 1,158 transistors with the bench's kit
+drivers and pin loads. Each run sets one ngspice thread, the KLU solver, a 2 ns
+largest step and trtol 2 (`set xtrtol=2`), since the co-simulated logic makes
+ngspice cut trtol to 1 for the whole circuit. On the revised read_fast deck at
+tt_1v80_27C trtol 3 saved 14% of the time and moved the power figure 2.3%, and
+Gear integration took 38% longer, so neither was taken (doc/attempts/ci_cpu.md).
 
 ## Layout of the repository
 

@@ -119,7 +119,11 @@ trtol 3 saved 14% of the time and moved the power figure by 2.3%, past the 2%
 that set trtol 2, so it was not taken. Gear took 38% longer and was dropped
 before its figures were read.
 
-Result: the revised macro's read runs take 850 to 1,040 s each with eight runs
-sharing the machine (trial run of the whole .ci/run on a clean clone), about
-16 CPU minutes each and about 350 for the 22 read runs and mismatch samples,
-against 200 for the whole run. The item stays pending.
+Result: in the CI run of 69ce87a the revised macro's read runs took 13.6 to
+17.7 minutes of analysis each with eight runs sharing the machine, the core3
+mismatch samples 8.8 to 11.5, 287.6 minutes in all, and the whole run 397.9 CPU
+minutes (68 minutes on 8 cores), against 200. The item stays pending. The
+levers left are fewer time points around the sense point (a latch that needs
+no 10 ps steps, or a tolerance study run by run), fewer read runs (the
+mismatch samples on a lighter periphery), or a faster start of ole, which
+shortens every access.
