@@ -216,7 +216,7 @@ README gives every read run.
 | Figure | tt_1v80_27C | Worst corner | Limit | Source |
 |---|---|---|---|---|
 | Read access, fast mode, calibrated code | 2.89 ns | 4.26 ns (ss_1v62_0C) | 6 ns | read_fast, schematic |
-| Read access, fast mode, last usable code 4 | | FAST_LAST_ACCESS (ss_1v62_0C) | 6 ns | read_fast_last, schematic |
+| Read access, fast mode, last usable code 4 | | 5.75 ns (ss_1v62_0C) | 6 ns | read_fast_last, schematic |
 | Read access, slow mode | 3.69 ns | 5.04 ns (ss_1v62_0C) | 15 ns | read_slow, schematic |
 | Least bit-line differential at sae, fast mode | 227 mV | 186 mV (fs_1v98_0C) | 100 mV | read_fast, schematic |
 | Least bit-line differential at sae, slow mode | 247 mV | 221 mV (sf_1v62_85C) | 100 mV | read_slow, schematic |
