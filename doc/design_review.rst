@@ -473,3 +473,9 @@ bench's new cases, and are listed in signoff/pending.
      - Each bench's budget set from one timed run of the revised read bench.
      - The CPU of each bench and of the whole CI in the README; ci_cpu in
        signoff/pending while it is over.
+   * - DS-1
+     - The datasheet called slow codes to 15 usable; its delay table hid its
+       10 ns rest.
+     - Misleads users
+     - Calibration, Pins, Known limits and Delay line narrowed.
+     - Hand runs: read bench from slow code 14; delay deck with 20 ns rest.

@@ -22,7 +22,7 @@ is found at start-up by the calibration logic.
 | addr[3:0], din[7:0] | in | Row address and write data, taken at the rising clock edge |
 | dout[7:0] | out | Read data, held from the read access time until the next read |
 | ready | out | Calibration done, user port live |
-| cal_code[3:0], cal_fail | out | Chosen trim code, and a flag that no usable code was found |
+| cal_code[3:0], cal_fail | out | Chosen trim code, and a flag that the search found no pass below its range's last code |
 
 The user port is live only while `ready` is high. Before that the calibration
 logic owns the core's inputs. A part that ends its fast-mode search with
@@ -109,9 +109,25 @@ fs_1v98_0C, whose access device conducts only once the word line is near 2 V).
 The fast range ends at code 4. At ss_1v62_0C code 5 reads in 6.39 ns, over the
 6 ns of the specification, so the logic never keeps a fast code above 4. A search
 that reaches code 4 without a pass, or passes first there, stops with `cal_fail`
-and `ready` both set and `cal_code` at 4. Such a part must be run in slow mode,
-whose range runs to code 15. In slow mode a search that fails code 15, or passes
-first there, ends the same way at code 15.
+and `ready` both set and `cal_code` at 4. Such a part must be run in slow mode.
+
+The slow search runs to code 15, but its upper codes are not usable at every
+corner. In slow mode a search that fails code 15, or passes first there, ends
+the same way at code 15, but a first pass at code 14 keeps code 15 with
+`cal_fail` low. Slow code 15 reads in more than the specification's 15 ns at
+tt_1v80_27C (18.5 ns, every read correct). At sf_1v62_85C sae fires at most
+0.34 ns before `clk` falls and the latches resolve 0.5 to 0.8 ns after it, so
+the output latch never opens and `dout` never changes, although that search
+passed first at code 14 and kept code 15 with `cal_fail` low. At ss_1v62_0C the delay
+line's output rises only after `clk` falls, no cut follows, and the search
+failed codes 14 and 15. `cal_fail` stays low at those codes, so a slow-mode
+part whose `cal_code` is near the top of the range must be treated as failing.
+These figures are from hand runs of the read bench on the circuits of 3c2ade1
+(schematic with the drawn core3's loads): `signoff sim` of read_slow with
+`--start-code 14` added to the bench's command, and the deck it wrote run again
+with ngspice's step held to 0.1 ns. Without that limit the
+deck's long wait before these cuts let ngspice step across the cut, and the
+tt_1v80_27C run read 44 bits wrong (see doc/failures.md).
 
 Leave `start_code` at 0 unless the part's code is known from an earlier
 calibration at the same temperature and supplies. A start at or above the part's
@@ -189,7 +205,17 @@ core3, and the gap from the cut to sae is 0.10 ns (ff_1v98_0C) to 0.20 ns
 | Static current | 38.8 uA | 48.8 uA | 42.1 uA | 47.2 uA | 36.2 uA |
 
 Figures from the delay_line bench in the CI run of 69ce87a (schematic). The
-ramp's tail takes a share of the ramp's charge at the start, which carries code
+delays follow a 10 ns rest before the input edge, as fast mode's low phase gives.
+Slow mode's 20 ns low phase, or an idle cycle, charges the trim loads further, so
+in use the slow-range delays, and the upper fast codes, are longer than the table
+gives. With a 20 ns rest (the same deck run by hand on 3c2ade1 with its second
+pulse 10 ns later) slow code 15 is 16.8, 19.6 and 18.9 ns at tt_1v80_27C,
+ss_1v62_0C and sf_1v62_85C, and fast code 15 is 8.50, 10.32 and 9.70 ns, while
+fast code 4 does not move. In the macro's hand runs of Calibration, slow code 15
+took 17.0 to 17.1 ns from wl_en to dl_out at tt_1v80_27C, 19.1 to 19.4 ns at
+sf_1v62_85C and at least 20.1 ns at ss_1v62_0C.
+
+The ramp's tail takes a share of the ramp's charge at the start, which carries code
 0 most of the way to the trip point, so that with the control's two stages and
 the 5 V pull-down on iso the code-0 cut comes 42 to 75 ps before a stored 0
 starts to conduct (control bench, rows control_cut0_fast and control_cut0_slow).
@@ -407,7 +433,8 @@ that the shields only patch, and it goes with the compact redraw.
 ## Known limits
 
 - The fast range ends at code 4, because code 5 reads in 6.39 ns at ss_1v62_0C.
-  A part whose search ends with `cal_fail` in fast mode runs in slow mode only.
+  A part whose search ends with `cal_fail` in fast mode runs in slow mode only,
+  and slow mode's upper codes are not usable (see Calibration).
 - The trim step is long (0.46 to 0.56 ns fast) so that one guard step lifts a
   first pass at the noise floor to 100 mV at fs_1v98_0C. Every nominal run and
   every mismatch sample therefore passes first at code 1 and keeps code 2: the

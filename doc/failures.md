@@ -314,8 +314,10 @@ carry eight latches' switches on the same kit buffer.
 
 **Slow codes read short.** A 10 ns rest between pulses left the delay line's
 ramp partly charged in the slow range, and code 15 came out 0.22 ns short at
-tt_1v80_27C. Each range now rests for its own mode's low phase, and a delay that
-runs past its pulse fails the run.
+tt_1v80_27C. The model's delay deck (model_params.delay_deck) now rests each range
+for its own mode's low phase, 10 ns fast and 20 ns slow, and a delay that runs past
+its pulse fails the run. The delay_line bench keeps a 10 ns rest before both ranges,
+as the datasheet's delay-line table states.
 
 **A dead array ran for minutes.** With Cs at 0 and no offset the differential
 never left zero, and every bit stepped in 1 ps to the 50 ns limit, 463 s of CPU
@@ -466,6 +468,17 @@ ss_1v62_0C read in 6.39 ns. The range now ends at code 4 (5.75 ns).
 
 **Retention write deck stopped.** Its measure of the supply found no vector,
 because the deck saved only the cell nodes. It now saves v(vdd).
+
+**A read stepped across its cut.** The read bench's deck sets no maximum time
+step, so over the 15 ns wait before a slow code-15 cut ngspice's step grew, and
+at tt_1v80_27C one 0.81 ns step took the cut, sae and the latch's decision at
+once: the latch resolved against 300 mV, the search failed codes 14 and 15, and
+44 bits read wrong. The same deck run again with the step held to 0.1 ns read
+every word right (hand runs on 3c2ade1, started at slow code 14). At the codes
+that CI reaches the limit moved nothing: read_fast at tt_1v80_27C gave the same
+codes and 0 wrong bits with it, bl_diff 225.5 against 226.7 mV and access 2.894
+against 2.895 ns. Not fixed: the bench still sets no step limit, and no other
+corner or bench was run with one.
 
 ## Drawn core3 with isolated latches
 
