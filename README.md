@@ -102,7 +102,7 @@ fast part can have.
 | Other figure | Value | Limit | Run |
 |---|---|---|---|
 | Latch offset sigma, 30 samples, with the isolation devices' injection | 4.9 mV | at most 12 mV | latch_offset, tt_1v80_27C, schematic |
-| Latch regeneration time constant | 57 ps (ss_1v62_0C) worst | at most 60 ps | latch_offset, schematic |
+| Latch regeneration time constant | 57 ps (sf_1v62_85C) worst | at most 60 ps | latch_offset, schematic |
 | Latch input noise with kT/C of both latch nodes, rms (an estimate from .noise) | 1115 uV (sf_1v62_85C) worst | at most 3000 uV | latch_noise, schematic |
 | Model's sense time against core3's, from the transistors' differential at sae | 9.8 % (ff_1v98_0C) worst | at most 15% | model, model against extracted core3 |
 | Retention at 85 C, one aged cell read at the calibrated code, worst pattern | 1.49 ms (sf_1v62_85C) least, 12.6 ms most | at least 1 ms (stretch) | retention, every process corner at 85 C, schematic and model |

@@ -125,9 +125,8 @@ part whose `cal_code` is near the top of the range must be treated as failing.
 These figures are from hand runs of the read bench on the circuits of 3c2ade1
 (schematic with the drawn core3's loads): `signoff sim` of read_slow with
 `--start-code 14` added to the bench's command, and the deck it wrote run again
-with ngspice's step held to 0.1 ns. Without that limit the
-deck's long wait before these cuts let ngspice step across the cut, and the
-tt_1v80_27C run read 44 bits wrong (see doc/failures.md).
+with ngspice's step held to 0.1 ns, without which the tt_1v80_27C run stepped
+across its cut (doc/failures.md, "A read stepped across its cut").
 
 Leave `start_code` at 0 unless the part's code is known from an earlier
 calibration at the same temperature and supplies. A start at or above the part's
@@ -251,7 +250,7 @@ README gives every read run.
 | Codes rejected by the search, every run and sample | 1 | 1 | at least 1 | read runs and core_mismatch |
 | Power, fast mode, a read every 20 ns | 0.486 mW | 0.644 mW (ff_1v98_0C) | 0.6 mW at tt | read_fast, schematic |
 | Latch offset sigma, 30 samples | 4.9 mV | | 12 mV | latch_offset, schematic |
-| Latch regeneration time constant | 44 ps | 57 ps (ss_1v62_0C) | 60 ps | latch_offset, schematic |
+| Latch regeneration time constant | 44 ps | 57 ps (sf_1v62_85C) | 60 ps | latch_offset, schematic |
 | Model's sense time against core3 | 5.1% | 9.8% (ff_1v98_0C) | 15% | model bench, model and extracted |
 | Retention at 85 C, read at the calibrated code | 6.49 ms | 1.49 ms (sf_1v62_85C) | 1 ms (stretch) | retention, schematic and model |
 | core3 differential at sae 1 ns after the word line | 141 mV | 109 mV (fs_1v98_0C) | 100 mV | core3_sense, extracted |

@@ -469,16 +469,17 @@ ss_1v62_0C read in 6.39 ns. The range now ends at code 4 (5.75 ns).
 **Retention write deck stopped.** Its measure of the supply found no vector,
 because the deck saved only the cell nodes. It now saves v(vdd).
 
-**A read stepped across its cut.** The read bench's deck sets no maximum time
-step, so over the 15 ns wait before a slow code-15 cut ngspice's step grew, and
-at tt_1v80_27C one 0.81 ns step took the cut, sae and the latch's decision at
+**A read stepped across its cut.** The read bench's deck leaves ngspice's
+largest step at its 2 ns print step, so over the 15 ns wait before a slow
+code-15 cut the step grew, and at tt_1v80_27C one 0.81 ns step took the cut, sae and the latch's decision at
 once: the latch resolved against 300 mV, the search failed codes 14 and 15, and
 44 bits read wrong. The same deck run again with the step held to 0.1 ns read
 every word right (hand runs on 3c2ade1, started at slow code 14). At the codes
 that CI reaches the limit moved nothing: read_fast at tt_1v80_27C gave the same
 codes and 0 wrong bits with it, bl_diff 225.5 against 226.7 mV and access 2.894
-against 2.895 ns. Not fixed: the bench still sets no step limit, and no other
-corner or bench was run with one.
+against 2.895 ns, while its analysis took 654 s against 453 s. Not
+fixed: a 0.1 ns largest step in the read deck is the fix, not taken while the CI
+is over its CPU budget, and no other corner or bench was run with it.
 
 ## Drawn core3 with isolated latches
 
