@@ -48,8 +48,10 @@ the access cycle and the calibration in full.
 
 ## Results
 
-The figures below were printed by the CI run of commit 69ce87a (`.ci/run` on a
-clean clone, both sign-off configurations). The macro's figures come from the
+The figures below were printed by the CI run of commit 8f7b89f (`.ci/run` on a
+clean clone, both sign-off configurations). The run of 69ce87a, on the same
+circuits and benches, printed the same figures but for the CPU and read_slow's
+power at tt_1v80_27C (0.309 mW). The macro's figures come from the
 schematic with the drawn core3's extracted loads: every read run takes the
 middle pair's Cc, Cd and line capacitance from the extracted core3 that signoff
 hands it, and each line's resistance from its drawn length, and the ten
@@ -63,31 +65,31 @@ eight cores.
 
 | Read bench, corner | read_errors | user_errors | bl_diff_mv | access_ns | power_mw | model code | start | first pass | cal_code | failed_codes | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| read_fast, tt_1v80_27C | 0 | 0 | 227 | 2.89 | 0.486 | 2 | 0 | 1 | 2 | 1 | 16.1 min |
-| read_fast, ss_1v62_0C | 0 | 0 | 235 | 4.26 | 0.403 | 2 | 0 | 1 | 2 | 1 | 17.7 min |
-| read_fast, ff_1v98_0C | 0 | 0 | 235 | 2.22 | 0.644 | 2 | 0 | 1 | 2 | 1 | 16.5 min |
-| read_fast, sf_1v62_85C | 0 | 0 | 216 | 3.52 | 0.436 | 2 | 0 | 1 | 2 | 1 | 16.4 min |
-| read_fast, fs_1v98_0C | 0 | 0 | 186 | 2.42 | 0.594 | 2 | 0 | 1 | 2 | 1 | 15.7 min |
-| read_slow, tt_1v80_27C | 0 |  | 247 | 3.69 | 0.309 | 2 | 0 | 1 | 2 | 1 | 13.6 min |
-| read_slow, ss_1v62_0C | 0 |  | 249 | 5.04 | 0.257 | 2 | 0 | 1 | 2 | 1 | 16.0 min |
-| read_slow, ff_1v98_0C | 0 |  | 241 | 3.04 | 0.428 | 2 | 0 | 1 | 2 | 1 | 15.4 min |
-| read_slow, sf_1v62_85C | 0 |  | 221 | 4.45 | 0.279 | 2 | 0 | 1 | 2 | 1 | 15.9 min |
-| read_slow, fs_1v98_0C | 0 |  | 227 | 3.13 | 0.378 | 2 | 0 | 1 | 2 | 1 | 15.2 min |
-| read_coupled, ss_1v62_0C | 0 | | 225 | 4.25 | 0.399 | 2 | 0 | 1 | 2 | 1 | 15.4 min |
-| read_fast_last, ss_1v62_0C | 0 | | 235 | 5.75 | 0.406 |  | 3 | 3 | 4 | 0 | 12.3 min |
+| read_fast, tt_1v80_27C | 0 | 0 | 227 | 2.89 | 0.486 | 2 | 0 | 1 | 2 | 1 | 7.9 min |
+| read_fast, ss_1v62_0C | 0 | 0 | 235 | 4.26 | 0.403 | 2 | 0 | 1 | 2 | 1 | 9.3 min |
+| read_fast, ff_1v98_0C | 0 | 0 | 235 | 2.22 | 0.644 | 2 | 0 | 1 | 2 | 1 | 8.4 min |
+| read_fast, sf_1v62_85C | 0 | 0 | 216 | 3.52 | 0.436 | 2 | 0 | 1 | 2 | 1 | 8.6 min |
+| read_fast, fs_1v98_0C | 0 | 0 | 186 | 2.42 | 0.594 | 2 | 0 | 1 | 2 | 1 | 8.9 min |
+| read_slow, tt_1v80_27C | 0 |  | 247 | 3.69 | 0.310 | 2 | 0 | 1 | 2 | 1 | 7.9 min |
+| read_slow, ss_1v62_0C | 0 |  | 249 | 5.04 | 0.257 | 2 | 0 | 1 | 2 | 1 | 8.2 min |
+| read_slow, ff_1v98_0C | 0 |  | 241 | 3.04 | 0.428 | 2 | 0 | 1 | 2 | 1 | 8.4 min |
+| read_slow, sf_1v62_85C | 0 |  | 221 | 4.45 | 0.279 | 2 | 0 | 1 | 2 | 1 | 7.0 min |
+| read_slow, fs_1v98_0C | 0 |  | 227 | 3.13 | 0.378 | 2 | 0 | 1 | 2 | 1 | 7.3 min |
+| read_coupled, ss_1v62_0C | 0 |  | 225 | 4.25 | 0.399 | 2 | 0 | 1 | 2 | 1 | 7.4 min |
+| read_fast_last, ss_1v62_0C | 0 |  | 235 | 5.75 | 0.406 |  | 3 | 3 | 4 | 0 | 8.0 min |
 
 | core3 mismatch sample, tt_1v80_27C | read_errors | bl_diff_mv | model code | start | first pass | cal_code | failed_codes | CPU |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 199 | 2 | 0 | 1 | 2 | 1 | 11.5 min |
-| 2 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 11.5 min |
-| 3 | 0 | 190 | 2 | 0 | 1 | 2 | 1 | 11.2 min |
-| 4 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 11.0 min |
-| 5 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 10.5 min |
-| 6 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 9.2 min |
-| 7 | 0 | 203 | 2 | 0 | 1 | 2 | 1 | 9.2 min |
-| 8 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 8.8 min |
-| 9 | 0 | 198 | 2 | 0 | 1 | 2 | 1 | 9.3 min |
-| 10 | 0 | 193 | 2 | 0 | 1 | 2 | 1 | 9.1 min |
+| 1 | 0 | 199 | 2 | 0 | 1 | 2 | 1 | 5.0 min |
+| 2 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 4.8 min |
+| 3 | 0 | 190 | 2 | 0 | 1 | 2 | 1 | 5.2 min |
+| 4 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 4.3 min |
+| 5 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 5.1 min |
+| 6 | 0 | 201 | 2 | 0 | 1 | 2 | 1 | 5.5 min |
+| 7 | 0 | 203 | 2 | 0 | 1 | 2 | 1 | 5.5 min |
+| 8 | 0 | 192 | 2 | 0 | 1 | 2 | 1 | 5.4 min |
+| 9 | 0 | 198 | 2 | 0 | 1 | 2 | 1 | 5.8 min |
+| 10 | 0 | 193 | 2 | 0 | 1 | 2 | 1 | 5.3 min |
 
 The limits are 0 wrong bits, at least 100 mV, at most 6 ns (fast) and 15 ns
 (slow), at most 0.6 mW in fast mode at tt_1v80_27C, and at least one rejected
@@ -176,35 +178,39 @@ means that all that failed is listed in signoff/pending.
 
 CI may run on a machine with 2 cores and has 120 minutes, so the whole
 `.ci/run` is held to 200 CPU minutes (user plus system). The CI run of commit
-69ce87a took 397.9 CPU minutes on 8 cores (user 23,670 s plus system 206 s, 68 minutes of wall time),
-measured by `/usr/bin/time` around `bash .ci/run` on a clean clone with an empty
-HOME; `.ci/run` also prints its own `times` at the end. That is over the budget,
-and stays listed as ci_cpu in signoff/pending (five attempts in
-doc/attempts/ci_cpu.md). On a two-core machine the run would take about three
-hours, over CI's 120 minutes.
+8f7b89f took 221.6 CPU minutes on 8 cores (user 13,137 s plus system 157 s, 36
+minutes of wall time), measured by `/usr/bin/time` around `bash .ci/run` on a
+clean clone with an empty HOME; `.ci/run` also prints its own `times` at the
+end. The run of 69ce87a, on the same circuits and benches but a more loaded
+machine, took 397.9 CPU minutes (68 minutes), so a run's CPU moves by nearly
+two times with the machine's load. Either is over the budget, which stays listed
+as ci_cpu in signoff/pending (five attempts in doc/attempts/ci_cpu.md). On a
+two-core machine the run would take about two hours at the lighter figure,
+against CI's 120 minutes.
 
 The isolated latch regenerates in about 0.2 ns on its own node, and ngspice
-takes fine steps around every sense point: one read run is now 15,900 to
-17,000 time points and 14 to 18 minutes of analysis with eight runs sharing the
-machine, against about 8 minutes for the latch on the lines. Three of every four CPU
-minutes are the 22 read runs and mismatch samples (287.6 minutes).
+takes fine steps around every sense point: one read run is 15,900 to 18,700
+time points and 7 to 9 minutes of analysis with eight runs sharing the machine
+in the run of 8f7b89f (14 to 18 minutes in the run of 69ce87a). Two of every
+three CPU minutes are the 22 read runs and mismatch samples (149.2 minutes).
 
 | Bench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| read_fast | 5 | 15.7 to 17.7 min | 82.5 min |
-| read_slow | 5 | 13.6 to 16.0 min | 76.1 min |
-| read_coupled | 1 | 15.4 min | 15.4 min |
-| read_fast_last | 1 | 12.3 min | 12.3 min |
-| core_mismatch | 10 | 8.8 to 11.5 min | 101.3 min |
-| Every other bench, the faults, the layout and its checks, the flow and the unit tests | | | 110.3 min |
-| Whole .ci/run | | | 397.9 min |
+| read_fast | 5 | 7.9 to 9.3 min | 43.1 min |
+| read_slow | 5 | 7.0 to 8.4 min | 38.8 min |
+| read_coupled | 1 | 7.4 min | 7.4 min |
+| read_fast_last | 1 | 8.0 min | 8.0 min |
+| core_mismatch | 10 | 4.3 to 5.8 min | 51.8 min |
+| Every other bench, the faults, the layout and its checks, the flow and the unit tests | | | 72.4 min |
+| Whole .ci/run | | | 221.6 min |
 
 The read runs' CPU is ngspice's analysis time from their logs in the CI run of
-69ce87a, which includes neither the model's block simulations and search that
+8f7b89f, which includes neither the model's block simulations and search that
 each run makes first (about 20 s) nor Python. The rest is the whole run's CPU
 less the read runs'. A read run is 1,158 transistors with the bench's kit
 drivers and pin loads. Each run sets one ngspice thread, the KLU solver, a 2 ns
-largest step and trtol 2 (`set xtrtol=2`), since the co-simulated logic makes
+largest step (too long for the late slow codes, which no CI run reaches:
+doc/failures.md, "A read stepped across its cut") and trtol 2 (`set xtrtol=2`), since the co-simulated logic makes
 ngspice cut trtol to 1 for the whole circuit. On the revised read_fast deck at
 tt_1v80_27C trtol 3 saved 14% of the time and moved the power figure 2.3%, and
 Gear integration took 38% longer, so neither was taken (doc/attempts/ci_cpu.md).

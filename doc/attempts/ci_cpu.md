@@ -127,3 +127,9 @@ levers left are fewer time points around the sense point (a latch that needs
 no 10 ps steps, or a tolerance study run by run), fewer read runs (the
 mismatch samples on a lighter periphery), or a faster start of ole, which
 shortens every access.
+
+The CI run of 8f7b89f, on the same circuits and benches on a less loaded
+machine, took 221.6 CPU minutes (36 minutes on 8 cores): read runs 7.0 to 9.3
+minutes of analysis each, mismatch samples 4.3 to 5.8, 149.2 in all. A run's
+CPU therefore moves by nearly two times with the machine's load, and is over
+200 at both.
